@@ -1,0 +1,65 @@
+# bucket-lockin build and test
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := preamp mixer lpf bias outbuf
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/netlist/lvs/%.spice)
+
+.PHONY: all netlists demo test pytest signoff pd-pulse clk-start cpu-time clean
+
+all: netlists
+
+netlists: $(NETLISTS) $(LVS_NETLISTS)
+
+# netlist one leaf cell as a subcircuit
+build/netlist/%.spice: design/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# netlist without wire-load estimates, for LVS
+build/netlist/lvs/%.spice: design/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o $(@D) $<
+	@test -s $@
+
+# chain at tt, its figures printed
+demo: netlists
+	signoff sim signoff/lockin.toml chain --corner tt
+
+# 100 us power-down pulse during conversion, at tt
+pd-pulse: netlists
+	signoff sim signoff/lockin.toml pd_pulse --corner tt
+
+# offset started with clk high against clk low, at tt
+clk-start: netlists
+	signoff sim signoff/lockin.toml clk_start --corner tt
+
+# CPU time of each whole-chain bench at tt, one ngspice thread each
+WHOLE_CHAIN := chain wake offset clk_start pd_pulse
+cpu-time: netlists
+	@for bench in $(WHOLE_CHAIN); do \
+	  /usr/bin/time -f "$$bench: %U s user, %e s wall" signoff sim signoff/lockin.toml $$bench --corner tt >/dev/null || exit $$?; \
+	done
+
+# measurement scripts' own tests
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+# every configuration, whole
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+clk_start: lockin_core offset started with clk high, then with clk low
+
+.include lockin_tb.spice
+.include ../design/lockin_core.spice
+
+xdut vdd 0 in clk clkb iref range pd outp outn lockin_core
+
+.param tone_pp=0 t_rel=20u t_clk=0 range_hi=1 t_pd2=1 t_pulse=100u
+
+.control
+save v(outp) v(outn)
+
+* clk high at the start
+* Start from the power-down state. The DC solution of the unbiased cells does not
+* converge, so the operating point is a 1 ms transient with the sources held.
+optran 0 0 0 1u 1m 0
+tran 10n 1.02m 0 200n
+let vdiff = v(outp) - v(outn)
+meas tran high_end avg vdiff from=1.01m to=1.02m
+
+* clk low at the start
+alterparam t_clk=5u
+reset
+optran 0 0 0 1u 1m 0
+tran 10n 1.02m 0 200n
+let vdiff = v(outp) - v(outn)
+meas tran low_end avg vdiff from=1.01m to=1.02m
+
+* difference referred to the input through the nominal gain of 40
+let start_diff_mv = 1000 * (high_end - low_end) / 40
+print start_diff_mv
+.endc
+
+.end

@@ -1,0 +1,38 @@
+pd_pulse: lockin at 2 mV with a 100 us power-down pulse during conversion
+
+.include lockin_tb.spice
+.include ../design/lockin.spice
+
+xdut vdd 0 in clk clkb iref range pd outp outn lockin
+
+.param tone_pp=2m t_rel=20u t_clk=0 range_hi=1 t_pd2=0.5m t_pulse=100u
+
+.control
+save v(outp) v(outn) v(xdut.xcore.p) v(xdut.xcore.vmid)
+* Start from the power-down state. The DC solution of the unbiased cells does not
+* converge, so the operating point is a 1 ms transient with the sources held.
+optran 0 0 0 1u 1m 0
+tran 10n 2.1m 0 200n
+let vdiff = v(outp) - v(outn)
+
+* gain before the pulse and 1.5 ms after its release
+meas tran before avg vdiff from=0.49m to=0.5m
+meas tran d_end avg vdiff from=2.09m to=2.1m
+meas tran d_prev avg vdiff from=1.99m to=2.0m
+let gain_before = before / 2e-3
+print gain_before
+if abs(d_end - d_prev) < 0.005 * abs(d_end)
+  let gain = d_end / 2e-3
+  print gain
+else
+  echo "pd_pulse: output still moving, gain withheld"
+end
+
+* preamplifier output from vmid 0.2 ms after the release
+let out_err = v(xdut.xcore.p) - v(xdut.xcore.vmid)
+meas tran out_avg avg out_err from=0.8m to=0.81m
+let preamp_out_err_mv = 1000 * out_avg
+print preamp_out_err_mv
+.endc
+
+.end

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation
+only. Each finding below is a failing case that the reviewers worked through, with
+the change made to the plan and the run that now covers it. No limit of the
+specification was eased. Severity is serious where a row of the specification would
+fail outright, minor where a budget or a target was wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Wake from a supply ramp: the preamplifier's inputs and the hold nodes can only
+       charge through pseudo-resistors, so 1.5 ms after release they are still far
+       from vmid and the wake gain reads near 0.
+     - serious
+     - pd ties the preamplifier's inputs and output, the hold nodes and the filter
+       outputs to the unfiltered vmid divider, which stays on in power-down. The
+       reset switches are thin-oxide transmission gates whose open gates sit at a rail.
+     - ``wake`` at every corner prints the preamplifier's output and input errors from
+       vmid 0.2 ms after release; ``make pd-pulse`` runs a 100 us power-down pulse
+       during conversion at tt.
+   * - R2
+     - A chain started from a bare operating point leaves hold node A without a DC
+       path, and filter A is still slewing at 1 ms, which reads as offset and low gain.
+     - serious
+     - Every whole-chain run but ``wake`` starts with pd high for 20 us and the tone at
+       its mid-level. A gain or offset is printed only when the output has stopped
+       moving over the last 100 us.
+     - The settledness gate in ``chain``, ``offset`` and ``wake``; ``clk_start`` (row
+       ``clk_start_match``) compares the offset started with clk high against clk low.
+   * - R3
+     - The whole-chain transients of one CI run could exceed 30 minutes on 8 cores.
+     - serious
+     - ``offset`` simulates ``lockin_core`` without the settle controller; faults aim
+       at short benches.
+     - The CPU table in :doc:`cpu_time` from ``make cpu-time``.
+   * - R4
+     - The filter's fold mirror carries 0.16 nA on the low range, less than a thin-oxide
+       NMOS conducts at VGS = 0 at ff_hot, so the mirror gains and the low bandwidth and
+       the ratio leave their windows.
+     - serious
+     - Every branch under about 10 nA is PMOS, thick-oxide or a long stack, with its off
+       current under 5 % of the branch at ff_hot.
+     - ``lpf_ac`` at ff_hot prints the bandwidths, the ratio and the VDS margins; the
+       crossing at ff, 1.08 V, 70 C is a listed run.
+   * - R5
+     - A 66 dB loop gain is out of reach for a single stage at 1.08 V.
+     - minor
+     - OTA DC gain of at least 70 dB, loop gain of at least 37 dB, absorbed by the gain
+       centring.
+     - ``stability`` prints ``preamp_loop_gain_db`` at every corner.
+   * - R6
+     - A 500 Hz high-pass corner droops 1.6 % a half-period.
+     - minor
+     - High-pass corner at most 300 Hz at ff_hot.
+     - ``stability`` prints ``preamp_hp_hz`` (small-signal) at every corner; ``chain``
+       runs 2 and 5 mV.
+   * - R7
+     - The NRZ loss is not 2 tau/T, so a model built on it reads 3 to 6 % low.
+     - minor
+     - The model takes the NRZ factor from a block run at each corner.
+     - Not built yet: the ``model`` bench is on the pending list.
+   * - R8
+     - At 3.8 uA the preamplifier's time constant with its real load is 0.42 to
+       0.45 us, and 0.6 us with a second mixer.
+     - minor
+     - 4.5 uA for the preamplifier, 50 fF hold capacitors, tau at most 0.45 us with one
+       and with two mixers.
+     - ``chain`` prints ``preamp_settle_pct`` at every corner.
+   * - R9
+     - Cascoded filter and buffer tails have no headroom at ss_cold.
+     - minor
+     - Single-device tails; cascodes only in the bias bank's own branches.
+     - ``chain`` at ss_cold with 5 mV and its hold-node range.
+   * - R10
+     - A thick-oxide filter input needs its source below vss, and a large thin-oxide
+       gate on a filter output leaks the whole leakage budget at ff_hot.
+     - minor
+     - Thin-oxide inputs with small gates; leakage judged by its effect.
+     - ``lpf_ac`` at ff_hot prints ``range_gain_ratio`` and the low-range DC error.
+   * - R11
+     - Filter slewing is missing from the settling budget.
+     - minor
+     - The settle controller holds the high range after a wake.
+     - Not built yet: the model's low-range step and ``wake`` at 5 mV come with the
+       model and the controller.
+   * - R12
+     - The operating point is solved at one tone level, so a 5 mV tone leaves a hold
+       node outside the filter's range.
+     - minor
+     - The tone is held at mid-level during the reset; ``chain`` adds a 5 mV run.
+     - ``chain`` prints ``gain_5mv`` and the hold-node range at every corner.
+
+A second reading of the plan against the specification added three cases. The first
+has been seen in simulation. The other two need the settle controller or a run that
+does not exist yet, so they stand on the pending list with the rule that each part
+must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - S1
+     - The wake reset ties both preamplifier inputs and its output to vmid, so at
+       release the OTA's offset is multiplied by Cin/Cf and the output starts off
+       centre. A mismatch offset of a few mV moves it beyond the filter's range with a
+       5 mV tone.
+     - serious
+     - The settle controller's hold shorts the output to the inverting input, frees
+       both from vmid and ties only the non-inverting input to vmid, so the offset is
+       stored on Cin. Not built yet; the rule is on the pending list.
+     - ``wake`` prints the preamplifier's output error from vmid 0.2 ms after release
+       (168 mV at ff_hot with the present reset); a wake run with an inserted offset
+       comes with the controller.
+   * - S2
+     - No transistor run covers the whole chain on the low range, and
+       ``range_gain_ratio`` compares small-signal gains that are near 1 on both ranges,
+       so a tracking spike rectified on the filter's tail node would go unseen.
+     - minor
+     - A run with range low that continues past the switch, deriving the
+       conversion-gain ratio from the output drift. Not built yet; on the pending list.
+     - The filter alone was checked with the spike train at every corner, with a
+       differential ratio of 0.997 to 1.002 between the ranges.
+   * - S3
+     - ``wake`` uses a 2 mV tone, which passes even if re-centring fails, while a
+       5 mV tone would leave the filters' range.
+     - minor
+     - Once the controller exists, ``wake`` also runs with a 5 mV tone at every corner,
+       with a row of its own. On the pending list.
+     - Not built yet.

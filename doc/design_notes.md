@@ -1,0 +1,153 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are
+from schematic simulations in ngspice unless an entry says otherwise.
+
+## Preamplifier
+
+**Self-cascode bias gave a 10 % high tail.** The first bias used a self-cascode stack on
+`ib`. In weak inversion its middle node sits only about UT ln(1 + k) above the lower
+device, about 60 mV, so the tail mirror was in triode and copied 10 % high. Separate
+diode branches now set the cascode gates vcp and vcn.
+
+**Bias devices outside the model's range.** Two bias sinks were first drawn 20 um long,
+beyond the 10 um that the kit's MOS model covers. They are 10 um long now, and the vcn
+diode is a stack of two devices.
+
+**High-pass corner too close to its limit.** With 3 um pseudo-resistors the corner after
+a full-scale step was 290 Hz at ff_hot, against 300 Hz. At 4 um it is 240 Hz, with a
+droop of 0.76 % in a half-period.
+
+**Input gate larger than planned.** A 2.8 um2 input gate gave 21 nV/rtHz of flicker per
+device at 100 kHz, so the gate is 8 um2. The output's DC level at ff_hot stays within
+1.1 mV of vmid despite the extra gate leakage.
+
+**Noise above the block target (open).** The preamplifier's input noise is 41.6 nV/rtHz
+at 100 kHz at tt, against the plan's 30 nV/rtHz. The PMOS fold sources must sit in
+moderate inversion to fit the headroom at 1.08 V, so their thermal noise matches the
+input pair's, and the input flicker adds as much again. Reaching the target needs about
+7.5 uA. The block target is not a row of the specification. The chain's own estimate is
+in the noise row.
+
+**Pseudo-resistors could not carry the gate leakage at ss_cold.** The zero-bias
+conductance of the pseudo-resistors falls about 4000 times from ff_hot to ss_cold, while
+the input gate leakage falls only a few times. Alone, the non-inverting input settles
+201 mV below vmid at ss_cold, which would starve the tail. It drifts at about 0.1 mV/ms,
+so every bench that starts from the reset reads correctly, but a part held for seconds at
+0 C would not. Revision 2 replaces them with bias-controlled pseudo-resistors, below.
+
+**Reset release amplifies the OTA offset (open).** The reset ties both inputs and the
+output to vmid with the OTA unbiased. At release the OTA's offset is multiplied by
+Cin/Cf, so the output starts 21 to 41 mV below vmid from the systematic offset alone,
+and by more with mismatch. The settle controller's follower phase, which shorts the
+output to the inverting input while the OTA is biased, removes the gain of 44.
+
+**Cascode out of saturation (open).** The diode-side NMOS cascode MN1 of the
+low-voltage mirror is in triode at tt (VDS 60 mV against 112 mV) and at ff_hot. It
+carries no signal but adds systematic offset. Narrowing MN3 and MN4 to 0.5/8 only
+traded against MN3's own margin at ff_hot, so MN1 needs a separate, lower gate bias.
+
+**Revision 2: bias-controlled pseudo-resistors.** Each pseudo-resistor is two stacks
+of four 0.15/10 PMOS joined at a midpoint, each stack's well at its outer terminal and
+its gate a replica VSG below it. The replicas are 64 units of the same device carrying
+about 2.3 nA from `pbias`. A plain operating point now converges at all three corners
+with both inputs and the output within 3 mV of vmid, and the leakage drift at ss_cold
+is gone. Shorter stacks or other replica sizes fell back to a transient operating point
+at ss_cold. Four thick-oxide clamps give the operating point a path when a node starts
+far away, and a thick-oxide switch ties `pbias` to vdd in power-down. The stack and
+clamp add about 6 fF across Cf, so Cin is 45 units for a gain of 41.5 at 100 kHz.
+
+## Filter
+
+**Input-stage division read 21 % instead of 25 %.** The feeding input unit's drain sat
+at the PMOS diode while the three dump units' drains sat at vdd. Thin-oxide NMOS in weak
+inversion are sensitive to drain voltage, so the feeding unit carried 21 % of its side's
+current, and gm was 13 % low (649 Hz against 750 Hz on the high range at tt). Longer
+units did not help. The dump units now end in a PMOS diode three times the mirror
+diode, so their drains sit at the feeding unit's drain voltage. The high range moved to
+737 Hz and the low range to 42.9 Hz at tt.
+
+**Gate leakage on the feedback input.** With 2/4 input units the `inn` gates leaked
+5.3 pA at ff_hot, which with the buffer and the switch used nearly all of the 5 %
+budget of the 0.16 nA output branch. Gate leakage follows the gate width more than its
+area, so the units are 1/4, which leaks 2.8 pA at the same pair offset sigma of 2.8 mV.
+
+**Tail diode too high at ss_cold.** A 10/1 thick-oxide tail diode sat at 0.597 V at
+ss_cold, and the tail ratio between the ranges was 2 % off. The diode and the tail are
+now 24/2 in four fingers, at 0.564 V.
+
+**PMOS mirrors in moderate inversion on the high range.** The 5:1 mirrors cannot be in
+deep weak inversion on the high range and still keep their off current under 5 % of the
+low-range branch at ff_hot. A 0.5/10 unit already leaks 7 pA there (4.4 %), so the
+mirrors run at an inversion coefficient of about 0.2 on the high range.
+
+## Output buffer
+
+**The five-transistor OTA had too little gain.** Thin-oxide NMOS here have a gm/gds of
+20 to 40 at any length, so the plain five-transistor buffer gave 26 to 30 dB and up to
+18 mV of systematic offset. The buffer is now a current-mirror OTA with a thick-oxide
+fold mirror, at 52 dB.
+
+## Bias bank
+
+**Output currents 15 to 33 % high in the first cut.** The kit's NMOS model changes its
+current by about 4 % per 100 mV of drain voltage even at L = 6 to 12 um, so sinks at
+0.75 V ran 21 % above the 0.25 V diode, and narrow single-finger PMOS mirrored high.
+Cascoded NMOS sinks, 0.5 um fingers for every master and output unit, and a cascode
+inside the master diode branch bring every output within 2 %.
+
+**Filter tail ratio 1.4 % low (open).** The array diode runs at 0.3 to 0.45 V across
+itself while the outputs run at 0.18 V, and the difference depends on the range, so
+the ratio is 18.5 instead of 18.75. A cascode bias that follows the range would fix it.
+The ratio is well inside the specification's window.
+
+**vmid precharge slow at ss_cold (open).** vmid's source resistance is 2.0 MOhm at
+ss_cold, so 45 pF of reset nodes that start at vss are still about 60 mV from vmid after
+200 us, against the plan's 30 mV. Smaller divider resistors would cost more than the
+0.2 uA the divider may draw in power-down.
+
+**Array drawn as 75 separate units.** The filter array was first drawn as 75 unit
+devices, which made the bias bank half of the chain's devices and slowed every chain
+run. The four fixed units and the 71 switched units are each one multi-finger device
+now. The kit scales mismatch with the total gate area, so a group that is always in
+parallel keeps the statistics of its units, and the layout's unit devices merge back
+into these in LVS.
+
+## Mixer
+
+**Switch too slow at ss_cold.** The first transmission gates (NMOS 0.5 um, PMOS 1.0 um)
+gave 8.2 ns with the hold node at vmid at ss_cold, where both devices sit near
+threshold. At 1.6 um and 1.2 um the time constant is 4.1 ns.
+
+**Hold-node droop above target at ff_hot (open).** A balanced switch kept the pedestal
+near zero but drooped 0.8 mV in a half-period at ff_hot, through the PMOS junction to
+the well and its gate-drain overlap. Moving width to the NMOS and shrinking the reset
+switches cut the mixer's own droop to 0.36 mV, at the cost of a -6.5 mV pedestal common
+to both paths. With the filter's input gate the droop is 0.63 mV against the plan's
+0.5 mV.
+
+## Simulation
+
+**The power-down operating point does not converge.** With pd high the filter, buffer
+and preamplifier are unbiased, and their inner nodes are held only by leakage, so
+gmin and source stepping fail. ngspice then falls back to a short transient from zero,
+which left vmid at 0.22 V and the whole chain running 290 mV off centre. Every
+whole-chain bench now computes its operating point as a 1 ms transient with the sources
+held (`optran 0 0 0 1u 1m 0`), which is the state after a long power-down.
+
+**Timestep too small at clock edges.** Runs of `chain` stopped at a clock edge with
+"timestep too small" on node iref, at ss_cold and later at tt, every time at a rising
+clk edge after a quiet stretch. The failing time moved when a capacitor was added on
+iref, and more Newton iterations, other integration methods and a 1 POhm shunt from
+every node to ground (`rshunt=1e15`, kept in the configuration) each cured one case and
+not the next. The common cause was a 1 us step landing on the edge's breakpoint. Every
+whole-chain transient now has a 200 ns maximum step, which costs about 30 % more CPU.
+
+**The stability and noise benches need a powered operating point.** The first
+preamplifier's diode-connected pseudo-resistors made the closed loop's DC solution
+fail at tt and ss_cold. Revision 2 of the preamplifier uses bias-controlled
+pseudo-resistors (see above) and converges at tt and ff_hot inside the benches. At
+ss_cold the benches' operating point still fails with the mixer's idle hold node and
+the filters present, although each part converges alone, so those rows are not
+measured there yet. An idle hold node has no DC path but leakage, so both benches tie
+it to vmid through 1 GOhm, which cured the mixer alone.
