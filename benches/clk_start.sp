@@ -17,6 +17,7 @@ optran 0 0 0 1u 1m 0
 tran 10n 1.02m 0 200n
 let vdiff = v(outp) - v(outn)
 meas tran high_end avg vdiff from=1.01m to=1.02m
+set high_plot = $curplot
 
 * clk low at the start
 alterparam t_clk=5u
@@ -27,7 +28,7 @@ let vdiff = v(outp) - v(outn)
 meas tran low_end avg vdiff from=1.01m to=1.02m
 
 * difference referred to the input through the nominal gain of 40
-let start_diff_mv = 1000 * (high_end - low_end) / 40
+let start_diff_mv = 1000 * ({$high_plot}.high_end - low_end) / 40
 print start_diff_mv
 .endc
 

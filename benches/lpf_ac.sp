@@ -12,6 +12,8 @@ rrange range_src range 1k
 vin in_src 0 dc {vdd/2} ac 1
 rin in_src in 10k
 
+.csparam vdd_level={vdd}
+
 xbias vdd 0 iref range pd vmid rst rstb ib_pre ib_lpfa ib_lpfb ib_bufa ib_bufb bias
 xlpf vdd 0 in flt flt ib_lpfa vmid rst rstb lpf
 xbuf vdd 0 flt out out ib_bufa outbuf
@@ -31,6 +33,21 @@ let rel = mag / g_high
 meas ac bw_high_hz when rel=0.7071 fall=1
 set high_plot = $curplot
 
+* smallest VDS less 100 mV of the non-diode devices over the input range vmid +/- 0.15 V
+let in_low = vdd_level / 2 - 0.15
+let in_high = vdd_level / 2 + 0.15
+dc vin $&in_low $&in_high 0.03
+let m = vecmin(v(xlpf.tail))
+let m = (m + vecmin(v(xlpf.da) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.da) - v(xlpf.tail)))) / 2
+let m = (m + vecmin(v(xlpf.db) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.db) - v(xlpf.tail)))) / 2
+let m = (m + vecmin(v(xlpf.dpa) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.dpa) - v(xlpf.tail)))) / 2
+let m = (m + vecmin(v(xlpf.dpb) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.dpb) - v(xlpf.tail)))) / 2
+let m = (m + vecmin(v(vdd) - v(flt)) - abs(m - vecmin(v(vdd) - v(flt)))) / 2
+let m = (m + vecmin(v(vdd) - v(xlpf.fb)) - abs(m - vecmin(v(vdd) - v(xlpf.fb)))) / 2
+let m = (m + vecmin(v(flt)) - abs(m - vecmin(v(flt)))) / 2
+let vds_margin_high_mv = 1000 * (m - 0.1)
+print vds_margin_high_mv
+
 * low range
 alter vrange dc = 0
 op
@@ -41,9 +58,25 @@ let mag = vm(flt)
 meas ac g_low find mag at=0.1
 let rel = mag / g_low
 meas ac bw_low_hz when rel=0.7071 fall=1
+set low_plot = $curplot
 
-let bw_ratio = {$high_plot}.bw_high_hz / bw_low_hz
-let range_gain_ratio = g_low / {$high_plot}.g_high
+* smallest VDS less 100 mV of the non-diode devices over the input range vmid +/- 0.15 V
+let in_low = vdd_level / 2 - 0.15
+let in_high = vdd_level / 2 + 0.15
+dc vin $&in_low $&in_high 0.03
+let m = vecmin(v(xlpf.tail))
+let m = (m + vecmin(v(xlpf.da) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.da) - v(xlpf.tail)))) / 2
+let m = (m + vecmin(v(xlpf.db) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.db) - v(xlpf.tail)))) / 2
+let m = (m + vecmin(v(xlpf.dpa) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.dpa) - v(xlpf.tail)))) / 2
+let m = (m + vecmin(v(xlpf.dpb) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.dpb) - v(xlpf.tail)))) / 2
+let m = (m + vecmin(v(vdd) - v(flt)) - abs(m - vecmin(v(vdd) - v(flt)))) / 2
+let m = (m + vecmin(v(vdd) - v(xlpf.fb)) - abs(m - vecmin(v(vdd) - v(xlpf.fb)))) / 2
+let m = (m + vecmin(v(flt)) - abs(m - vecmin(v(flt)))) / 2
+let vds_margin_low_mv = 1000 * (m - 0.1)
+print vds_margin_low_mv
+
+let bw_ratio = {$high_plot}.bw_high_hz / {$low_plot}.bw_low_hz
+let range_gain_ratio = {$low_plot}.g_low / {$high_plot}.g_high
 print bw_ratio range_gain_ratio
 .endc
 

@@ -49,8 +49,10 @@ fail outright, minor where a budget or a target was wrong.
      - serious
      - Every branch under about 10 nA is PMOS, thick-oxide or a long stack, with its off
        current under 5 % of the branch at ff_hot.
-     - ``lpf_ac`` at ff_hot prints the bandwidths, the ratio and the VDS margins; the
-       crossing at ff, 1.08 V, 70 C is a listed run.
+     - ``lpf_ac`` prints the bandwidths, the ratio and the smallest VDS margin over the
+       input range at every corner. Run once outside CI at ff, 1.08 V, 70 C
+       (``signoff sim signoff/lockin.toml lpf_ac --corner ff_hot --at vdd=1.08``):
+       42.5 Hz, 724 Hz, ratio 17.0, smallest margin 184 mV (schematic).
    * - R5
      - A 66 dB loop gain is out of reach for a single stage at 1.08 V.
      - minor

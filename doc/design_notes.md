@@ -145,9 +145,22 @@ whole-chain transient now has a 200 ns maximum step, which costs about 30 % more
 
 **The stability and noise benches need a powered operating point.** The first
 preamplifier's diode-connected pseudo-resistors made the closed loop's DC solution
-fail at tt and ss_cold. Revision 2 of the preamplifier uses bias-controlled
-pseudo-resistors (see above) and converges at tt and ff_hot inside the benches. At
-ss_cold the benches' operating point still fails with the mixer's idle hold node and
-the filters present, although each part converges alone, so those rows are not
-measured there yet. An idle hold node has no DC path but leakage, so both benches tie
-it to vmid through 1 GOhm, which cured the mixer alone.
+fail at tt and ss_cold. Revision 2 of the preamplifier converges in a plain operating
+point. Inside one deck with the mixer, the filters and the buffers it still failed at
+ss_cold, although each part converged alone, and which combination failed changed
+with the element order. gmin and source stepping act on the whole circuit, so one
+marginal part voids the rest. An idle hold node has no DC path but leakage, so every
+such deck ties it to vmid through a noiseless 1 GOhm. `noise` and `stability` are now
+command benches whose parts are decks of their own (`scripts/run_decks.py`), and that
+fixed `noise` at ss_cold. The preamplifier-loop deck of `stability` still fails at
+ss_cold with its series probe source in the loop, while the same circuit without the
+probe converges, so the stability rows stay open at ss_cold.
+
+**The noise estimate first counted common-mode noise.** The first fold-over script
+added each path's hold-node baseband as if the two paths were independent, which read
+9.5 uV at tt, most of it the pseudo-resistors' noise below a few hundred hertz. Noise
+that slow is sampled onto both hold nodes alike and cancels in `outp - outn`, so the
+script now counts only its difference across the half-period delay. It also
+integrated the buffer's white noise up to 1 MHz, where the specification asks for the
+filter noise bandwidth. The estimate is 2.36 uV at tt. Common-mode leakage through
+mismatch is not included.
