@@ -58,7 +58,9 @@ let mag = vm(flt)
 meas ac g_low find mag at=0.1
 let rel = mag / g_low
 meas ac bw_low_hz when rel=0.7071 fall=1
-set low_plot = $curplot
+let bw_ratio = {$high_plot}.bw_high_hz / bw_low_hz
+let range_gain_ratio = g_low / {$high_plot}.g_high
+print bw_ratio range_gain_ratio
 
 * smallest VDS less 100 mV of the non-diode devices over the input range vmid +/- 0.15 V
 let in_low = vdd_level / 2 - 0.15
@@ -75,9 +77,6 @@ let m = (m + vecmin(v(flt)) - abs(m - vecmin(v(flt)))) / 2
 let vds_margin_low_mv = 1000 * (m - 0.1)
 print vds_margin_low_mv
 
-let bw_ratio = {$high_plot}.bw_high_hz / {$low_plot}.bw_low_hz
-let range_gain_ratio = {$low_plot}.g_low / {$high_plot}.g_high
-print bw_ratio range_gain_ratio
 .endc
 
 .end

@@ -25,8 +25,9 @@ fail outright, minor where a budget or a target was wrong.
        outputs to the unfiltered vmid divider, which stays on in power-down. The
        reset switches are thin-oxide transmission gates whose open gates sit at a rail.
      - ``wake`` at every corner prints the preamplifier's output and input errors from
-       vmid 0.2 ms after release; ``make pd-pulse`` runs a 100 us power-down pulse
-       during conversion at tt.
+       vmid 0.2 ms after release (row ``wake_gain``). ``make pd-pulse`` runs a 100 us
+       power-down pulse during conversion at tt: gain 40.28 1.5 ms after the pulse,
+       and the preamplifier output 129 mV from vmid 0.2 ms after it (schematic).
    * - R2
      - A chain started from a bare operating point leaves hold node A without a DC
        path, and filter A is still slewing at 1 ms, which reads as offset and low gain.

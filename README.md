@@ -15,7 +15,7 @@ from 1.08 to 1.32 V at 0 to 70 C.
            ┴ Cdec      iref, range, pd ─[bias bank]─ tails, cascode bias, vmid = vdd/2, resets
 ```
 
-A capacitive-feedback preamplifier (gain 43) drives an NRZ passive mixer, which tracks
+A capacitive-feedback preamplifier (gain 41.5 at 100 kHz) drives an NRZ passive mixer, which tracks
 the preamplifier onto hold node A while `clk` is high and onto hold node B while it is
 low. Each hold node feeds a first-order gm-C filter whose subthreshold OTA divides its
 signal current by 20 (4:1 in the input stage, 5:1 in the output mirrors), so a 20 pF

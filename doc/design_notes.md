@@ -164,3 +164,10 @@ script now counts only its difference across the half-period delay. It also
 integrated the buffer's white noise up to 1 MHz, where the specification asks for the
 filter noise bandwidth. The estimate is 2.36 uV at tt. Common-mode leakage through
 mismatch is not included.
+
+**The planted fault turned into a crash.** When `lpf_ac` gained its VDS sweep, the
+ratio was computed after the sweep and read the low-range bandwidth through its plot's
+name. With the thin-oxide fold mirror planted, that measure finds no -3 dB point at
+ff_hot, and the prefixed reference made an ngspice error instead of a failed figure, so
+the fault was no longer caught. The ratio is now computed in the low-range plot right
+after its measure.
