@@ -43,14 +43,16 @@ precharge.
 ## Results
 
 Every figure below is a schematic figure (transistors with estimated wire loads) from
-`signoff run signoff/lockin.toml` unless it says otherwise. The corners are tt (1.2 V,
+the CI run of `signoff run signoff/lockin.toml` on a clean clone of commit 40a029f.
+Since then `lpf_ac` computes its ratio in another place of its deck and gives the same
+figures at every corner. The corners are tt (1.2 V,
 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C).
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | conversion gain, 2 mV, high range (`chain`) | 37 to 43 at tt, 34 to 46 | 40.16 | 40.42 | 39.81 |
 | gain with the tone in antiphase (`chain`) | -43 to -37 at tt, -46 to -34 | -40.16 | -40.42 | -39.81 |
-| gain at 5 mV (`chain`, no row) | | 40.61 | 40.79 | 40.22 |
+| gain at 5 mV (`chain`, no row) | | 40.61 | 40.78 | 40.22 |
 | low-range bandwidth, Hz (`lpf_ac`) | 25 to 60 | 43.4 | 41.9 | 43.5 |
 | high-range bandwidth, Hz (`lpf_ac`) | 500 to 1100 | 736 | 706 | 741 |
 | bandwidth ratio (`lpf_ac`) | 15 to 24 | 16.97 | 16.84 | 17.03 |
@@ -71,8 +73,7 @@ The phase margins at ss_cold are not measured yet, because the operating point o
 preamplifier loop with its probe does not converge there. Those rows, the model and the
 settle controller's rows stand on the pending list with their reasons. The supply
 current and noise stretch goals are missed at some corners (7.1 uA at tt, 2.51 uV at
-ff_hot). The `stability`, `noise`, `lpf_ac` and `clk_start` figures come from `signoff
-sim` runs of the benches as committed; the others are from the whole `signoff run`.
+ff_hot).
 
 ## Verification
 
