@@ -33,18 +33,8 @@ let rel = mag / g_high
 meas ac bw_high_hz when rel=0.7071 fall=1
 set high_plot = $curplot
 
-* smallest VDS less 100 mV of the non-diode devices over the input range vmid +/- 0.15 V
-let in_low = vdd_level / 2 - 0.15
-let in_high = vdd_level / 2 + 0.15
-dc vin $&in_low $&in_high 0.03
-let m = vecmin(v(xlpf.tail))
-let m = (m + vecmin(v(xlpf.da) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.da) - v(xlpf.tail)))) / 2
-let m = (m + vecmin(v(xlpf.db) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.db) - v(xlpf.tail)))) / 2
-let m = (m + vecmin(v(xlpf.dpa) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.dpa) - v(xlpf.tail)))) / 2
-let m = (m + vecmin(v(xlpf.dpb) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.dpb) - v(xlpf.tail)))) / 2
-let m = (m + vecmin(v(vdd) - v(flt)) - abs(m - vecmin(v(vdd) - v(flt)))) / 2
-let m = (m + vecmin(v(vdd) - v(xlpf.fb)) - abs(m - vecmin(v(vdd) - v(xlpf.fb)))) / 2
-let m = (m + vecmin(v(flt)) - abs(m - vecmin(v(flt)))) / 2
+* smallest VDS less 100 mV of the non-diode devices over the input range
+.include lpf_vds_margin.spice
 let vds_margin_high_mv = 1000 * (m - 0.1)
 print vds_margin_high_mv
 
@@ -62,18 +52,8 @@ let bw_ratio = {$high_plot}.bw_high_hz / bw_low_hz
 let range_gain_ratio = g_low / {$high_plot}.g_high
 print bw_ratio range_gain_ratio
 
-* smallest VDS less 100 mV of the non-diode devices over the input range vmid +/- 0.15 V
-let in_low = vdd_level / 2 - 0.15
-let in_high = vdd_level / 2 + 0.15
-dc vin $&in_low $&in_high 0.03
-let m = vecmin(v(xlpf.tail))
-let m = (m + vecmin(v(xlpf.da) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.da) - v(xlpf.tail)))) / 2
-let m = (m + vecmin(v(xlpf.db) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.db) - v(xlpf.tail)))) / 2
-let m = (m + vecmin(v(xlpf.dpa) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.dpa) - v(xlpf.tail)))) / 2
-let m = (m + vecmin(v(xlpf.dpb) - v(xlpf.tail)) - abs(m - vecmin(v(xlpf.dpb) - v(xlpf.tail)))) / 2
-let m = (m + vecmin(v(vdd) - v(flt)) - abs(m - vecmin(v(vdd) - v(flt)))) / 2
-let m = (m + vecmin(v(vdd) - v(xlpf.fb)) - abs(m - vecmin(v(vdd) - v(xlpf.fb)))) / 2
-let m = (m + vecmin(v(flt)) - abs(m - vecmin(v(flt)))) / 2
+* smallest VDS less 100 mV of the non-diode devices over the input range
+.include lpf_vds_margin.spice
 let vds_margin_low_mv = 1000 * (m - 0.1)
 print vds_margin_low_mv
 
