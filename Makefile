@@ -10,7 +10,7 @@ CELLS := preamp mixer lpf bias outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/netlist/lvs/%.spice)
 
-.PHONY: all netlists demo test pytest signoff pd-pulse clk-start cpu-time clean
+.PHONY: all netlists demo test pytest signoff pd-pulse chain-5mv clk-start cpu-time clean
 
 all: netlists
 
@@ -36,12 +36,16 @@ demo: netlists
 pd-pulse: netlists
 	signoff sim signoff/lockin.toml pd_pulse --corner tt
 
+# 5 mV tone and the hold-node range, at every corner
+chain-5mv: netlists
+	signoff sim signoff/lockin.toml chain_5mv --corner tt,ss_cold,ff_hot
+
 # offset started with clk high against clk low, at tt
 clk-start: netlists
 	signoff sim signoff/lockin.toml clk_start --corner tt
 
 # CPU time of each whole-chain bench at tt, one ngspice thread each
-WHOLE_CHAIN := chain wake offset clk_start pd_pulse
+WHOLE_CHAIN := chain chain_5mv wake offset clk_start pd_pulse
 cpu-time: netlists
 	@for bench in $(WHOLE_CHAIN); do \
 	  /usr/bin/time -f "$$bench: %U s user, %e s wall" signoff sim signoff/lockin.toml $$bench --corner tt >/dev/null || exit $$?; \

@@ -1,4 +1,4 @@
-chain: lockin at 2 mV in phase, in antiphase and 5 mV, high range
+chain: lockin at 2 mV in phase and in antiphase, high range
 
 .include lockin_tb.spice
 .include ../design/lockin.spice
@@ -8,7 +8,10 @@ xdut vdd 0 in clk clkb iref range pd outp outn lockin
 .param tone_pp=2m t_rel=20u t_clk=0 range_hi=1 t_pd2=1 t_pulse=100u
 
 .control
-save v(outp) v(outn) v(xdut.xcore.p) v(xdut.xcore.ha) v(xdut.xcore.hb) v(xdut.xcore.vmid) i(vsup)
+save v(outp) v(outn) v(xdut.xcore.p) i(vsup)
+* Relax the tolerance for this long transient to save 20 to 50 % of its CPU time.
+* Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
+option reltol=1e-3
 
 * run in phase at 2 mV
 * Start from the power-down state. The DC solution of the unbiased cells does not
@@ -54,31 +57,6 @@ else
   echo "chain: 2 mV antiphase not settled, gain withheld"
 end
 
-* run in phase at 5 mV
-alterparam tone_pp=5m
-reset
-optran 0 0 0 1u 1m 0
-tran 10n 1.52m 0 200n
-let vdiff = v(outp) - v(outn)
-meas tran f_end avg vdiff from=1.51m to=1.52m
-meas tran f_prev avg vdiff from=1.41m to=1.42m
-if abs(f_end - f_prev) < 0.005 * abs(f_end)
-  let gain_5mv = f_end / 5e-3
-  print gain_5mv
-else
-  echo "chain: 5 mV in phase not settled, gain withheld"
-end
-
-* hold-node range at 5 mV, from vmid
-let dev_a = v(xdut.xcore.ha) - v(xdut.xcore.vmid)
-let dev_b = v(xdut.xcore.hb) - v(xdut.xcore.vmid)
-meas tran ha_max max dev_a from=1.51m to=1.52m
-meas tran ha_min min dev_a from=1.51m to=1.52m
-meas tran hb_max max dev_b from=1.51m to=1.52m
-meas tran hb_min min dev_b from=1.51m to=1.52m
-let hold_max_mv = 500 * (ha_max + hb_max + abs(ha_max - hb_max))
-let hold_min_mv = 500 * (ha_min + hb_min - abs(ha_min - hb_min))
-print hold_max_mv hold_min_mv
 .endc
 
 .end

@@ -9,6 +9,9 @@ xdut vdd 0 in clk clkb iref range pd outp outn lockin_core
 
 .control
 save v(outp) v(outn)
+* Relax the tolerance for this long transient to save 20 to 50 % of its CPU time.
+* Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
+option reltol=1e-3
 
 * clk high at the start
 * Start from the power-down state. The DC solution of the unbiased cells does not

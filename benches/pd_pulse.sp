@@ -9,6 +9,9 @@ xdut vdd 0 in clk clkb iref range pd outp outn lockin
 
 .control
 save v(outp) v(outn) v(xdut.xcore.p) v(xdut.xcore.vmid)
+* Relax the tolerance for this long transient to save 20 to 50 % of its CPU time.
+* Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
+option reltol=1e-3
 * Start from the power-down state. The DC solution of the unbiased cells does not
 * converge, so the operating point is a 1 ms transient with the sources held.
 optran 0 0 0 1u 1m 0

@@ -35,6 +35,9 @@ cloadn outn 0 1p
 
 .control
 save v(outp) v(outn) v(xdut.xcore.p) v(xdut.xcore.vmid) v(xdut.xcore.xpre.inn) v(xdut.xcore.xpre.inp)
+* Relax the tolerance for this long transient to save 20 to 50 % of its CPU time.
+* Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
+option reltol=1e-3
 * Start from the unpowered state as a 1 ms transient with the sources held.
 optran 0 0 0 1u 1m 0
 tran 10n 1.71m 0 200n

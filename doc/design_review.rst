@@ -26,8 +26,9 @@ fail outright, minor where a budget or a target was wrong.
        reset switches are thin-oxide transmission gates whose open gates sit at a rail.
      - ``wake`` at every corner prints the preamplifier's output and input errors from
        vmid 0.2 ms after release (row ``wake_gain``). ``make pd-pulse`` runs a 100 us
-       power-down pulse during conversion at tt: gain 40.28 1.5 ms after the pulse,
-       and the preamplifier output 129 mV from vmid 0.2 ms after it (schematic).
+       power-down pulse during conversion at tt: gain 40.25 1.5 ms after the pulse,
+       and the preamplifier output 129 mV from vmid 0.2 ms after it (schematic, run
+       with reltol 1e-3).
    * - R2
      - A chain started from a bare operating point leaves hold node A without a DC
        path, and filter A is still slewing at 1 ms, which reads as offset and low gain.
@@ -65,7 +66,7 @@ fail outright, minor where a budget or a target was wrong.
      - minor
      - High-pass corner at most 300 Hz at ff_hot.
      - ``stability`` prints ``preamp_hp_hz`` (small-signal) at every corner; ``chain``
-       runs 2 and 5 mV.
+       runs 2 mV and ``make chain-5mv`` runs 5 mV.
    * - R7
      - The NRZ loss is not 2 tau/T, so a model built on it reads 3 to 6 % low.
      - minor
@@ -82,7 +83,7 @@ fail outright, minor where a budget or a target was wrong.
      - Cascoded filter and buffer tails have no headroom at ss_cold.
      - minor
      - Single-device tails; cascodes only in the bias bank's own branches.
-     - ``chain`` at ss_cold with 5 mV and its hold-node range.
+     - ``make chain-5mv`` at ss_cold with its hold-node range.
    * - R10
      - A thick-oxide filter input needs its source below vss, and a large thin-oxide
        gate on a filter output leaks the whole leakage budget at ff_hot.
@@ -100,7 +101,8 @@ fail outright, minor where a budget or a target was wrong.
        node outside the filter's range.
      - minor
      - The tone is held at mid-level during the reset; ``chain`` adds a 5 mV run.
-     - ``chain`` prints ``gain_5mv`` and the hold-node range at every corner.
+     - ``make chain-5mv`` prints ``gain_5mv`` and the hold-node range at every
+       corner; the figures are in the README.
 
 A second reading of the plan against the specification added three cases. The first
 has been seen in simulation. The other two need the settle controller or a run that
@@ -144,3 +146,87 @@ must follow.
      - Once the controller exists, ``wake`` also runs with a 5 mV tone at every corner,
        with a row of its own. On the pending list.
      - Not built yet.
+
+The chain as first built was read again with its netlists, benches and a clean-clone
+CI run, together with the plans for the drawn core, the model and the settle
+controller. That reading added nine cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R13
+     - The preamplifier-loop deck of ``stability`` finds no operating point at ss_cold
+       with its series probe in the loop, so no phase-margin row has a figure there.
+     - serious
+     - The loop first runs from zero through the power-down reset and 4 ms of
+       settling, and the loop-gain deck starts its DC solution from that held state
+       (``stability_preamp_held``). The DC solution is still solved in full.
+     - ``stability`` at every corner (rows ``preamp_phase_margin``,
+       ``filter_phase_margin`` and ``buffer_phase_margin``).
+   * - R14
+     - CI took 39.2 minutes and 280 CPU-minutes on 8 cores, over the 120 minutes that a
+       2-core machine allows, and the controller, the model and the extracted core
+       will add more.
+     - serious
+     - The long transients run at reltol 1e-3, checked at every corner against the
+       1e-4 figures, and the 5 mV run of ``chain`` moved to ``make chain-5mv``. A
+       three-point exponential extrapolation of the offset runs was tried and
+       dropped, because the output settles with two time constants (see the design
+       notes). The controller, the model and the extracted core are not built yet.
+     - CI wall and CPU time with the per-bench table in :doc:`cpu_time`.
+   * - R15
+     - The kit's Magic generator draws a cap_cmim of at most 30 um a side, and netgen
+       compares MIMs by area and perimeter, so the 20 pF drawn as four large units fails
+       LVS.
+     - serious
+     - Split the capacitor in the schematic into units of at most 30 um a side before
+       drawing it. Not done yet; on the pending list with the drawn filter.
+     - LVS of the drawn ``lpf``; ``core_bw_ratio`` on the extracted cells.
+   * - R16
+     - After a wake the mixer keeps switching while the hold resets are closed, so the
+       preamplifier output sees 25 to 50 kOhm to vmid and the follower stores only
+       about half of the OTA offset.
+     - serious
+     - The mixer holds both switches open during the follower hold. Not built yet; a
+       rule of the settle controller on the pending list.
+     - A wake run with an inserted OTA offset, once the controller exists.
+   * - R17
+     - The controller cannot drive the cells as built: the resets come from pd inside
+       ``bias``, and pbias is pulled to vdd whenever the resets are closed.
+     - serious
+     - Separate control lines as ports of ``lockin_core``, with pbias released by pd
+       alone. Not built yet; part of the settle controller on the pending list.
+     - ``wake`` through ``lockin`` with the controller at every corner.
+   * - R18
+     - The planted circuit fault patches ``lpf.sch``, which no bench simulates once the
+       filter has a layout.
+     - serious
+     - Move the circuit fault to a block that stays schematic when the filter is
+       drawn. Not done yet; on the pending list with the drawn filter.
+     - The faults group of ``signoff run`` on both configurations.
+   * - R19
+     - A centroid unit swapped with a dummy, or one division unit off its net, is
+       caught by neither LVS nor a row.
+     - minor
+     - The planted layout fault is a slip that LVS or ``core_bw_ratio`` catches. Not
+       built yet.
+     - The faults group of ``signoff run signoff/core.toml``.
+   * - R20
+     - The track-and-hold samples each level at the clk edge where the tone switches, so
+       the gain falls steeply when the tone leads the clock.
+     - minor
+     - Measure and document the window of tone delay. Not done yet; the ``phase``
+       bench is on the pending list.
+     - A ``phase`` bench at tt, and later the model's phase response.
+   * - R21
+     - The preamplifier's diode-side cascode MN1 is in triode at tt and ff_hot.
+     - minor
+     - Give MN1 its own gate bias and print the preamplifier's smallest VDS margin. Not
+       done yet; on the pending list.
+     - ``wake`` prints the preamplifier output's error from vmid 0.2 ms after release.

@@ -40,12 +40,51 @@ def figures(log):
     return found
 
 
-def wrapped(deck_text, header, netlist):
-    """The deck with the header and netlist included after its title line."""
+INCLUDE = re.compile(r'^(\s*\.include\s+)"?([^"\s]+)"?\s*$', re.IGNORECASE)
+HELD = re.compile(r"^\.ic\s+(v\([^()\s]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def wrapped(deck_text, header, netlist, home=None):
+    """The deck with the header and netlist included after its title line.
+
+    The deck is run in another folder, so an include that names a file beside the
+    deck (home) is given its full path.
+    """
     lines = deck_text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise DeckError("a deck must begin with a title line")
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:]]) + "\n"
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match and home is not None and (Path(home) / match.group(2)).is_file():
+            line = f'{match.group(1)}"{(Path(home) / match.group(2)).resolve()}"'
+        body.append(line)
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n"
+
+
+def nodesets(held_text):
+    """Nodeset lines from the node voltages that ngspice's wrnodev wrote as .ic lines."""
+    found = []
+    for line in held_text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = HELD.match(line.strip())
+        if not match:
+            raise DeckError(f"held state: unreadable line {line.strip()!r}")
+        try:
+            float(match.group(2))
+        except ValueError:
+            raise DeckError(f"held state: unreadable value in {line.strip()!r}") from None
+        found.append(f".nodeset {match.group(1)}={match.group(2)}")
+    if not found:
+        raise DeckError("held state: no node voltages")
+    return "\n".join(found) + "\n"
+
+
+def hold(folder):
+    """Turn each held state (NAME.ic) in the folder into NAME.nodeset for the decks after it."""
+    for held in sorted(Path(folder).glob("*.ic")):
+        held.with_suffix(".nodeset").write_text(nodesets(held.read_text()))
 
 
 def run(deck, folder, header, netlist, minutes=20):
@@ -54,7 +93,7 @@ def run(deck, folder, header, netlist, minutes=20):
     if not deck.is_file():
         raise DeckError(f"{deck}: missing")
     target = Path(folder) / (deck.stem + ".sp")
-    target.write_text(wrapped(deck.read_text(), header, netlist))
+    target.write_text(wrapped(deck.read_text(), header, netlist, deck.parent))
     print(f"run_decks: {deck.stem}", flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
@@ -65,6 +104,7 @@ def run(deck, folder, header, netlist, minutes=20):
     bad = failures(log)
     if done.returncode != 0 or bad:
         raise DeckError(f"{deck.stem}: ngspice exit {done.returncode}; " + "; ".join(bad[:3]))
+    hold(folder)
     return figures(log)
 
 

@@ -1,5 +1,7 @@
 """Tests of the deck driver's checks."""
 
+import shutil
+
 import pytest
 
 from scripts import run_decks
@@ -50,3 +52,58 @@ def test_missing_deck_fails(tmp_path, monkeypatch, capsys):
 def test_environment_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert run_decks.main(["run_decks.py", "deck.sp"]) == 2
+
+
+HELD_STATE = """* Intermediate Transient Solution
+* Circuit: stability_preamp_held
+* Recorded at simulation time: 0.005
+.ic v(vdd) = 1.08
+.ic v(xpre.inn) = 0.541275
+.ic v(p) = -2.5e-05
+"""
+
+
+def test_held_state_becomes_nodesets():
+    assert run_decks.nodesets(HELD_STATE).splitlines() == [
+        ".nodeset v(vdd)=1.08",
+        ".nodeset v(xpre.inn)=0.541275",
+        ".nodeset v(p)=-2.5e-05",
+    ]
+
+
+@pytest.mark.parametrize("text", [
+    "* Intermediate Transient Solution\n",
+    HELD_STATE + ".ic v(p) = nan1\n",
+    HELD_STATE + "v(p) 0.5\n",
+])
+def test_empty_or_garbled_held_state_fails(text):
+    with pytest.raises(run_decks.DeckError):
+        run_decks.nodesets(text)
+
+
+def test_hold_writes_a_nodeset_beside_each_held_state(tmp_path):
+    (tmp_path / "loop_held.ic").write_text(HELD_STATE)
+    run_decks.hold(tmp_path)
+    assert (tmp_path / "loop_held.nodeset").read_text().startswith(".nodeset v(vdd)=1.08\n")
+
+
+def test_include_beside_the_deck_gets_its_full_path(tmp_path):
+    (tmp_path / "loop.spice").write_text("r1 a 0 1k\n")
+    deck = "my deck\n.include loop.spice\n.include held.nodeset\n.end\n"
+    lines = run_decks.wrapped(deck, "/h.spice", "/n.spice", tmp_path).splitlines()
+    assert lines[3] == f'.include "{(tmp_path / "loop.spice").resolve()}"'
+    assert lines[4] == ".include held.nodeset"
+
+
+def test_deck_after_a_failed_held_state_fails(tmp_path, monkeypatch):
+    # a deck whose nodeset file was never written must not pass
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "after.sp"
+    deck.write_text("after\nr1 a 0 1k\nv1 a 0 1\n.include absent_held.nodeset\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    (tmp_path / "h.spice").write_text("* empty header\n")
+    (tmp_path / "n.spice").write_text("* empty netlist\n")
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    with pytest.raises(run_decks.DeckError):
+        run_decks.run(deck, run_folder, tmp_path / "h.spice", tmp_path / "n.spice")

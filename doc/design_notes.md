@@ -152,9 +152,44 @@ with the element order. gmin and source stepping act on the whole circuit, so on
 marginal part voids the rest. An idle hold node has no DC path but leakage, so every
 such deck ties it to vmid through a noiseless 1 GOhm. `noise` and `stability` are now
 command benches whose parts are decks of their own (`scripts/run_decks.py`), and that
-fixed `noise` at ss_cold. The preamplifier-loop deck of `stability` still fails at
+fixed `noise` at ss_cold. The preamplifier-loop deck of `stability` still failed at
 ss_cold with its series probe source in the loop, while the same circuit without the
-probe converges, so the stability rows stay open at ss_cold.
+probe converged (see the next note).
+
+**The preamplifier loop's operating point at ss_cold.** With the series probe in
+the loop, the DC solution at ss_cold failed in every form of gmin and source stepping,
+and the transient fallback left the OTA unbiased, so the loop gain read -121 dB and no
+stability row had a figure there. The failure is a matter of the starting point, not
+of the circuit: a 1 Ohm probe resistor converged where a 1 kOhm one did not, and a
+transient operating point from zero left the non-inverting input at 75 mV because it
+charges only through its pseudo-resistor. Nodesets taken from the state 0.1 ms after
+the power-down reset did not converge either, since the output is still 75 mV off
+there. The bench now runs the loop from zero with pd high for 1 ms, releases it, runs
+4 ms (six high-pass time constants at ss_cold), saves every node with `wrnodev`, and
+starts the loop-gain deck's DC solution from that state. The DC solution itself is
+still solved in full, and at tt and ff_hot the phase margin is unchanged (92.1 and
+89.7 deg); at ss_cold it is 93.4 deg.
+
+**CI over its CPU budget.** The first whole CI run took 280 CPU-minutes, 192 of them
+in the 60 offset runs, which a 2-core machine cannot finish in 120 minutes. The long
+transients (`chain`, `chain_5mv`, `wake`, `offset`, `clk_start`, `pd_pulse`) now set
+reltol to 1e-3 in their own control blocks, while the short .ac and .noise decks keep
+1e-4. Against the 1e-4 figures of the CI run, the gains moved by at most 0.1 % at every
+corner, the nominal offset by under 0.0002 mV, and the 30-sample offset at 27 C gave
+the same mean minus three sigma (-0.556 mV). An offset run takes about 120 s of CPU
+instead of 180 s, and a `chain` transient about 20 % less than before. The 5 mV run of
+`chain`, which no row reads, is a bench of its own (`make chain-5mv`).
+
+**Offset runs could not be shortened by extrapolation.** A three-point exponential
+(Aitken) extrapolation of the settling output was meant to cut each offset run from
+1.02 ms to about 0.6 ms. On the 30 mismatch samples at 27 C, with windows 100 us apart
+and ending between 0.42 and 0.82 ms, the extrapolated offset missed the 1.02 ms value
+by 0.3 to 5.5 mV input-referred, against 0.05 to 0.29 mV for the plain late value. The
+output settles as the sum of the filters' 0.21 ms response and the preamplifier's
+reset offset decaying through the filters' mismatch with the high-pass time constant,
+so it overshoots and the ratio of successive steps ranges from -35 to 300. The offset
+runs keep their full length until the settle controller's follower removes the
+preamplifier's start offset.
 
 **The noise estimate first counted common-mode noise.** The first fold-over script
 added each path's hold-node baseband as if the two paths were independent, which read
