@@ -43,37 +43,38 @@ precharge.
 ## Results
 
 Every figure below is a schematic figure (transistors with estimated wire loads) from
-the CI run of `signoff run signoff/lockin.toml` on a clean clone of commit 40a029f.
-Since then `lpf_ac` computes its ratio in another place of its deck and gives the same
-figures at every corner. The corners are tt (1.2 V,
-27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C).
+the CI run of `signoff run signoff/lockin.toml` on a clean clone of commit f32a7d4,
+except the 5 mV rows, which come from `make chain-5mv` on the same sources. The
+corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C).
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion gain, 2 mV, high range (`chain`) | 37 to 43 at tt, 34 to 46 | 40.16 | 40.42 | 39.81 |
+| conversion gain, 2 mV, high range (`chain`) | 37 to 43 at tt, 34 to 46 | 40.12 | 40.40 | 39.81 |
 | gain with the tone in antiphase (`chain`) | -43 to -37 at tt, -46 to -34 | -40.16 | -40.42 | -39.81 |
-| gain at 5 mV (`chain`, no row) | | 40.61 | 40.78 | 40.22 |
+| gain at 5 mV (`chain_5mv`, no row) | | 40.62 | 40.81 | 40.26 |
+| hold-node range from vmid at 5 mV, mV (`chain_5mv`, no row) | | -71 to 150 | -62 to 160 | -88 to 133 |
 | low-range bandwidth, Hz (`lpf_ac`) | 25 to 60 | 43.4 | 41.9 | 43.5 |
 | high-range bandwidth, Hz (`lpf_ac`) | 500 to 1100 | 736 | 706 | 741 |
 | bandwidth ratio (`lpf_ac`) | 15 to 24 | 16.97 | 16.84 | 17.03 |
 | bandwidth ratio, 30 mismatch samples at tt (`lpf_ac`) | 15 to 24 | 16.47 to 17.44 | | |
 | filter DC gain, low over high range (`lpf_ac`) | 0.98 to 1.02 | 0.9999 | 1.0003 | 0.9957 |
 | input noise, low range, uV rms (`noise`, estimate from .noise with fold-over) | at most 5 (stretch 2.5) | 2.36 | 2.28 | 2.51 |
-| input offset, mean plus 3 sigma, 30 samples, mV (`offset`) | -1 to 1, at tt and 70 C | -0.56 (27 C), 0.51 (70 C) | | |
+| input offset, mean -/+ 3 sigma of 30 samples at 27 C, mV (`offset`) | -1 to 1 | -0.556 to 0.511 | | |
+| input offset, mean -/+ 3 sigma of 30 samples at 70 C, mV (`offset`) | -1 to 1 | -0.541 to 0.498 | | |
 | supply current, uA (`chain`) | at most 12 at tt (stretch 6) | 7.11 | 6.64 | 7.62 |
 | preamplifier settling error, % (`chain`) | at most 5 | 0.35 | 0.24 | 0.39 |
-| preamplifier phase margin, deg (`stability`) | at least 60 | 92.1 | not measured | 89.7 |
-| filter phase margin, deg (`stability`) | at least 60 | 89.8 | not measured | 89.8 |
-| buffer phase margin, deg (`stability`) | at least 60 | 71.7 | not measured | 71.4 |
-| gain 1.5 ms after a wake (`wake`) | 34 to 46 | 40.20 | 40.56 | 39.81 |
+| preamplifier phase margin, deg (`stability`) | at least 60 | 92.1 | 93.4 | 89.7 |
+| filter phase margin, deg (`stability`) | at least 60 | 89.8 | 89.9 | 89.8 |
+| buffer phase margin, deg (`stability`) | at least 60 | 71.7 | 72.2 | 71.4 |
+| gain 1.5 ms after a wake (`wake`) | 34 to 46 | 40.16 | 40.52 | 39.81 |
 | offset, clk high minus clk low at start, mV (`clk_start`) | -0.05 to 0.05 | -0.0011 | | |
 | model against transistors | -5 to 5 % | not built | | |
 
-The phase margins at ss_cold are not measured yet, because the operating point of the
-preamplifier loop with its probe does not converge there. Those rows, the model and the
-settle controller's rows stand on the pending list with their reasons. The supply
-current and noise stretch goals are missed at some corners (7.1 uA at tt, 2.51 uV at
-ff_hot).
+The model and the settle controller's rows stand on the pending list. The supply
+current and noise stretch goals are missed (7.1 uA at tt, 2.51 uV at ff_hot). At 5 mV
+the hold nodes reach 160 mV from vmid at ss_cold, beyond the plan's vmid +/- 0.15 V,
+because 1.5 ms after the reset the preamplifier output is still 40 to 50 mV off
+centre. The settle controller's re-centring is meant to remove that start offset.
 
 ## Verification
 
@@ -91,6 +92,7 @@ the packages in requirements.txt, and `signoff`.
 | `make demo` | netlists the cells and runs the `chain` bench at tt, printing its figures |
 | `make test` | the measurement scripts' pytest tests, then `signoff run` on each configuration in signoff/ |
 | `make pd-pulse` | the chain with a 100 us power-down pulse during conversion, at tt |
+| `make chain-5mv` | the chain at 5 mV with the hold-node range, at every corner |
 | `make clk-start` | the offset started with `clk` high against `clk` low, at tt |
 | `make cpu-time` | CPU time of each whole-chain bench at tt |
 
