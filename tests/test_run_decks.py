@@ -95,7 +95,7 @@ def test_include_beside_the_deck_gets_its_full_path(tmp_path):
     assert lines[4] == ".include held.nodeset"
 
 
-def test_deck_after_a_failed_held_state_fails(tmp_path, monkeypatch):
+def test_deck_after_a_failed_held_state_fails(tmp_path):
     # a deck whose nodeset file was never written must not pass
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
