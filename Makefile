@@ -9,12 +9,17 @@ PYTHON ?= python3
 CELLS := preamp mixer lpf bias outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/netlist/lvs/%.spice)
+DRAWN := lpf bias
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists demo test pytest signoff pd-pulse chain-5mv clk-start cpu-time clean
+.PHONY: all netlists layouts demo test pytest signoff pd-pulse chain-5mv clk-start cpu-time clean
 
-all: netlists
+all: netlists layouts
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
+
+layouts: $(LAYOUTS)
 
 # netlist one leaf cell as a subcircuit
 build/netlist/%.spice: design/%.sch
@@ -26,6 +31,12 @@ build/netlist/%.spice: design/%.sch
 build/netlist/lvs/%.spice: design/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o $(@D) $<
+	@test -s $@
+
+# draw one cell from its layout script; Magic writes the device cells beside it
+build/layout/%.mag: design/%_layout.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@
 
 # chain at tt, its figures printed
@@ -56,7 +67,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # every configuration, whole
-signoff: netlists
+signoff: netlists layouts
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
