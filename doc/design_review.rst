@@ -207,9 +207,10 @@ controller. That reading added nine cases.
      - The planted circuit fault patches ``lpf.sch``, which no bench simulates once the
        filter has a layout.
      - serious
-     - Move the circuit fault to a block that stays schematic when the filter is
-       drawn. Not done yet; on the pending list with the drawn filter.
-     - The faults group of ``signoff run`` on both configurations.
+     - The circuit fault ``outbuf_wide_tail`` now patches the output buffer, which
+       stays schematic. Its tail mirror is typed at 40 um instead of 4 um, and the
+       buffer's phase margin falls to 51 to 53 deg on the short ``stability`` bench.
+     - The faults group of ``signoff run signoff/lockin.toml``.
    * - R19
      - A centroid unit swapped with a dummy, or one division unit off its net, is
        caught by neither LVS nor a row.
