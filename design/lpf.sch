@@ -115,10 +115,12 @@ C {lab_pin.sym} 2920 30 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2920 0 0 1 {name=l64 lab=vss}
 T {36 um2: 1.6 mV offset sigma} 2940 -20 0 0 0.2 0.2 {}
 T {filter capacitor and reset} 3500 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 -150 0 0 {name=CF model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 -150 0 0 {name=CF model=cap_cmim w=28.85e-6 l=28.85e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 3500 -180 0 1 {name=l65 lab=out}
 C {lab_pin.sym} 3500 -120 0 1 {name=l66 lab=vss}
-T {4 x 3330 um2, 20 pF; bottom plate on vss} 3540 -170 0 0 0.2 0.2 {}
+T {16 x 832 um2, 20 pF; bottom plate on vss} 3540 -170 0 0 0.2 0.2 {}
+T {Units stay under 30 um a side, the largest that Magic's MIM generator draws.
+LVS compares MIMs by area and perimeter, which makes the drawn units the schematic's.} 3540 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 50 0 0 {name=MSN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 20 0 1 {name=l67 lab=out}
 C {lab_pin.sym} 3480 50 0 0 {name=l68 lab=rst}
