@@ -13,7 +13,7 @@ DRAWN := lpf bias
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layouts demo test pytest signoff pd-pulse chain-5mv clk-start cpu-time clean
+.PHONY: all netlists layouts layout-png demo test pytest signoff pd-pulse chain-5mv clk-start crossings cpu-time clean
 
 all: netlists layouts
 
@@ -54,6 +54,20 @@ chain-5mv: netlists
 # offset started with clk high against clk low, at tt
 clk-start: netlists
 	signoff sim signoff/lockin.toml clk_start --corner tt
+
+# each block's short benches and the whole chain at the crossings
+CROSSINGS := ss_high_vdd,ff_low_vdd,ss_bcs,ff_wcs
+crossings: netlists layouts
+	signoff sim signoff/crossings/crossings.toml lpf_ac stability noise chain --corner $(CROSSINGS) --out build/crossings -j 4
+
+# layout plots of the drawn cells, from the GDS that the extraction writes
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-png: layouts
+	signoff extract signoff/core.toml $(DRAWN)
+	@mkdir -p doc/img
+	@for cell in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) scripts/layout_png.py build/extracted/$$cell.gds doc/img/$${cell}_layout.png || exit $$?; \
+	done
 
 # CPU time of each whole-chain bench at tt, one ngspice thread each
 WHOLE_CHAIN := chain chain_5mv wake offset clk_start pd_pulse
