@@ -12,7 +12,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--width", type=int, default=600)
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):

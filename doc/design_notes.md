@@ -206,3 +206,19 @@ name. With the thin-oxide fold mirror planted, that measure finds no -3 dB point
 ff_hot, and the prefixed reference made an ngspice error instead of a failed figure, so
 the fault was no longer caught. The ratio is now computed in the low-range plot right
 after its measure.
+
+## Layout
+
+**The filter capacitor could not be drawn as four 57.7 um units.** The kit's Magic
+generator clamps a cap_cmim at 30 um a side, and netgen compares MIMs by area and
+perimeter, so the schematic's capacitor is now 16 units of 28.85 um, the same area.
+The bandwidths moved by under 0.3 % at tt.
+
+**Metal minimum area at small pads.** The generator draws a gate contact bar on both
+sides of the filter's reset switches, and the unused bar (0.46 um by 0.16 um) broke
+M1.d. The capacitor's bottom-plate via stack with 0.3 um pads broke M2.d to M4.d. The
+unused bars are widened to 0.3 um and the stack's pads are 0.4 um.
+
+**Wire load on the filter input.** With its pin at the cell edge, the filter's `in`
+extracted at about 21 fF against the schematic's 2 fF estimate, which loads the
+mixer's hold node. The pin now sits beside the input pair's jumper, which gives 10.8 fF.
