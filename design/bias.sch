@@ -295,15 +295,69 @@ C {lab_pin.sym} 4580 1120 0 0 {name=l470 lab=rangeb}
 C {lab_pin.sym} 4620 1090 0 1 {name=l471 lab=rangei}
 C {lab_pin.sym} 4620 1120 0 1 {name=l472 lab=vss}
 T {} 4660 1100 0 0 0.2 0.2 {}
-T {vmid divider, on in power-down} 5500 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 5500 100 0 0 {name=RM1 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 5500 70 0 1 {name=l473 lab=vdd}
-C {lab_pin.sym} 5500 130 0 1 {name=l474 lab=vmid}
-T {3 MOhm, ten 92 um segments} 5560 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 5500 250 0 0 {name=RM2 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 5500 220 0 1 {name=l475 lab=vmid}
-C {lab_pin.sym} 5500 280 0 1 {name=l476 lab=vss}
-T {matched to RM1} 5560 230 0 0 0.2 0.2 {}
+T {vmid divider, on in power-down} 7200 0 0 0 0.3 0.3 {}
+T {each resistor is ten straight 92.3 um segments in series, 3 MOhm in all, because the layout} 7200 80 0 0 0.2 0.2 {}
+T {interleaves the segments of RM1 and RM2, and LVS cannot match one bent device to straight ones} 7200 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 7200 250 0 0 {name=RM1_1 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 220 0 1 {name=l500 lab=vdd}
+C {lab_pin.sym} 7200 280 0 1 {name=l501 lab=ra1}
+C {sg13g2_pr/rhigh.sym} 7200 350 0 0 {name=RM1_2 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 320 0 1 {name=l502 lab=ra1}
+C {lab_pin.sym} 7200 380 0 1 {name=l503 lab=ra2}
+C {sg13g2_pr/rhigh.sym} 7200 450 0 0 {name=RM1_3 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 420 0 1 {name=l504 lab=ra2}
+C {lab_pin.sym} 7200 480 0 1 {name=l505 lab=ra3}
+C {sg13g2_pr/rhigh.sym} 7200 550 0 0 {name=RM1_4 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 520 0 1 {name=l506 lab=ra3}
+C {lab_pin.sym} 7200 580 0 1 {name=l507 lab=ra4}
+C {sg13g2_pr/rhigh.sym} 7200 650 0 0 {name=RM1_5 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 620 0 1 {name=l508 lab=ra4}
+C {lab_pin.sym} 7200 680 0 1 {name=l509 lab=ra5}
+C {sg13g2_pr/rhigh.sym} 7200 750 0 0 {name=RM1_6 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 720 0 1 {name=l510 lab=ra5}
+C {lab_pin.sym} 7200 780 0 1 {name=l511 lab=ra6}
+C {sg13g2_pr/rhigh.sym} 7200 850 0 0 {name=RM1_7 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 820 0 1 {name=l512 lab=ra6}
+C {lab_pin.sym} 7200 880 0 1 {name=l513 lab=ra7}
+C {sg13g2_pr/rhigh.sym} 7200 950 0 0 {name=RM1_8 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 920 0 1 {name=l514 lab=ra7}
+C {lab_pin.sym} 7200 980 0 1 {name=l515 lab=ra8}
+C {sg13g2_pr/rhigh.sym} 7200 1050 0 0 {name=RM1_9 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 1020 0 1 {name=l516 lab=ra8}
+C {lab_pin.sym} 7200 1080 0 1 {name=l517 lab=ra9}
+C {sg13g2_pr/rhigh.sym} 7200 1150 0 0 {name=RM1_10 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 1120 0 1 {name=l518 lab=ra9}
+C {lab_pin.sym} 7200 1180 0 1 {name=l519 lab=vmid}
+C {sg13g2_pr/rhigh.sym} 7500 250 0 0 {name=RM2_1 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 220 0 1 {name=l520 lab=vmid}
+C {lab_pin.sym} 7500 280 0 1 {name=l521 lab=rb1}
+C {sg13g2_pr/rhigh.sym} 7500 350 0 0 {name=RM2_2 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 320 0 1 {name=l522 lab=rb1}
+C {lab_pin.sym} 7500 380 0 1 {name=l523 lab=rb2}
+C {sg13g2_pr/rhigh.sym} 7500 450 0 0 {name=RM2_3 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 420 0 1 {name=l524 lab=rb2}
+C {lab_pin.sym} 7500 480 0 1 {name=l525 lab=rb3}
+C {sg13g2_pr/rhigh.sym} 7500 550 0 0 {name=RM2_4 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 520 0 1 {name=l526 lab=rb3}
+C {lab_pin.sym} 7500 580 0 1 {name=l527 lab=rb4}
+C {sg13g2_pr/rhigh.sym} 7500 650 0 0 {name=RM2_5 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 620 0 1 {name=l528 lab=rb4}
+C {lab_pin.sym} 7500 680 0 1 {name=l529 lab=rb5}
+C {sg13g2_pr/rhigh.sym} 7500 750 0 0 {name=RM2_6 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 720 0 1 {name=l530 lab=rb5}
+C {lab_pin.sym} 7500 780 0 1 {name=l531 lab=rb6}
+C {sg13g2_pr/rhigh.sym} 7500 850 0 0 {name=RM2_7 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 820 0 1 {name=l532 lab=rb6}
+C {lab_pin.sym} 7500 880 0 1 {name=l533 lab=rb7}
+C {sg13g2_pr/rhigh.sym} 7500 950 0 0 {name=RM2_8 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 920 0 1 {name=l534 lab=rb7}
+C {lab_pin.sym} 7500 980 0 1 {name=l535 lab=rb8}
+C {sg13g2_pr/rhigh.sym} 7500 1050 0 0 {name=RM2_9 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 1020 0 1 {name=l536 lab=rb8}
+C {lab_pin.sym} 7500 1080 0 1 {name=l537 lab=rb9}
+C {sg13g2_pr/rhigh.sym} 7500 1150 0 0 {name=RM2_10 w=0.5e-6 l=92.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 1120 0 1 {name=l538 lab=rb9}
+C {lab_pin.sym} 7500 1180 0 1 {name=l539 lab=vss}
 T {wire loads} 5500 600 0 0 0.3 0.3 {}
 C {capa.sym} 5500 700 0 0 {name=Cw1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 5500 670 0 1 {name=l477 lab=vmid}
