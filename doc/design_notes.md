@@ -222,3 +222,24 @@ unused bars are widened to 0.3 um and the stack's pads are 0.4 um.
 **Wire load on the filter input.** With its pin at the cell edge, the filter's `in`
 extracted at about 21 fF against the schematic's 2 fF estimate, which loads the
 mixer's hold node. The pin now sits beside the input pair's jumper, which gives 10.8 fF.
+
+**The vmid divider's resistors vanished in LVS.** Magic writes rhigh to GDS without
+its EXTBlock and nSD layers, so the extraction found no resistor. The divider's
+segment now comes from the kit's KLayout PCell, made from the layout script and read
+back read-only, which keeps those layers.
+
+**A bent resistor could not be interleaved.** netgen adds the lengths of series rhigh
+segments and ignores the bend count, so one bent 92.3 um resistor in the schematic
+could not match ten drawn straight segments. Each divider resistor is now ten straight
+segments of 92.3 um in the schematic, and the two resistors are drawn interleaved
+about one centroid. In a plain ngspice run at the typical resistor corner the ten
+segments give 2.992 MOhm against 3.009 MOhm for the bent resistor, and the filter's
+figures did not move.
+
+**Vias half a grid step off.** Pin positions first taken from the centre of the
+generator's 5 nm label boxes put via boxes at 0.195 um, which got no cut and opened
+more than 150 nets. Pins are now taken from the label's corner, which is on the grid.
+
+**A ring tie shorted vgm to vdd.** A tap ring's tie wire 1 um in from its edge fell on
+a cascode's drain wire. Every ring is now tied at its corner, where no device wire
+runs.
