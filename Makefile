@@ -9,8 +9,9 @@ PYTHON ?= python3
 CELLS := preamp mixer lpf bias outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/netlist/lvs/%.spice)
-DRAWN := lpf bias
+DRAWN := lpf bias outbuf
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists layouts layout-png demo test pytest signoff pd-pulse chain-5mv clk-start crossings cpu-time clean
@@ -19,7 +20,7 @@ all: netlists layouts
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) $(MERGED)
 
 # netlist one leaf cell as a subcircuit
 build/netlist/%.spice: design/%.sch
@@ -38,6 +39,12 @@ build/layout/%.mag: design/%_layout.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@
+
+# extract one drawn cell and merge its parallel units, the netlist that lockin simulates
+build/merged/%.spice: build/layout/%.mag build/netlist/lvs/%.spice
+	@mkdir -p $(@D)
+	signoff extract signoff/core.toml $*
+	$(PYTHON) scripts/merge_extracted.py build/extracted/$*.spice $@
 
 # chain at tt, its figures printed
 demo: netlists

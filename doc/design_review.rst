@@ -185,9 +185,10 @@ controller. That reading added nine cases.
        compares MIMs by area and perimeter, so the 20 pF drawn as four large units fails
        LVS.
      - serious
-     - Split the capacitor in the schematic into units of at most 30 um a side before
-       drawing it. Not done yet; on the pending list with the drawn filter.
-     - LVS of the drawn ``lpf``; ``core_bw_ratio`` on the extracted cells.
+     - The schematic's capacitor is 16 units of 28.85 um, drawn as a 4 by 4 array on
+       one bottom-plate sheet on vss. The bandwidths moved by under 0.3 % at tt.
+     - LVS of the drawn ``lpf`` in ``signoff run signoff/core.toml``, which compares
+       the units' area and perimeter; ``core_bw_ratio`` on the extracted cells.
    * - R16
      - After a wake the mixer keeps switching while the hold resets are closed, so the
        preamplifier output sees 25 to 50 kOhm to vmid and the follower stores only
@@ -215,8 +216,8 @@ controller. That reading added nine cases.
      - A centroid unit swapped with a dummy, or one division unit off its net, is
        caught by neither LVS nor a row.
      - minor
-     - The planted layout fault is a slip that LVS or ``core_bw_ratio`` catches. Not
-       built yet.
+     - The planted layout fault ``lpf_thin_fold_layout`` draws the filter's fold
+       mirror in thin oxide where the schematic has thick, which LVS catches.
      - The faults group of ``signoff run signoff/core.toml``.
    * - R20
      - The track-and-hold samples each level at the clk edge where the tone switches, so

@@ -243,3 +243,17 @@ more than 150 nets. Pins are now taken from the label's corner, which is on the 
 **A ring tie shorted vgm to vdd.** A tap ring's tie wire 1 um in from its edge fell on
 a cascode's drain wire. Every ring is now tied at its corner, where no device wire
 runs.
+
+**Thick-oxide marker in pieces.** The buffer's fold units first stood 5.2 um apart with
+their ring 2.5 um out, and the thick-oxide marker that Magic writes left thin strips in
+the gaps (TGO.f). The units now stand 5.0 um apart and the ring 1.0 um out, so the
+marker is one piece.
+
+**Extracted cells slowed the long benches threefold.** Drawn as unit transistors with
+tied-off dummies, the three cells gave the chain about 520 transistors instead of about
+200, and one nominal offset run at tt took 355 s of CPU against about 105 s before.
+The Makefile now merges each extracted cell's parallel units back into the schematic's
+multi-finger devices and drops the dummies (`scripts/merge_extracted.py`), keeping
+every extracted capacitance. `lockin.toml` simulates that netlist, which signoff
+matches against the schematic before it is used. The same run then took 105 s and gave
+the same offset to 0.01 uV. `core.toml` keeps Magic's own unit-level extraction.
