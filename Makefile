@@ -68,7 +68,7 @@ crossings: netlists layouts
 	signoff sim signoff/crossings/crossings.toml lpf_ac stability noise chain --corner $(CROSSINGS) --out build/crossings -j 4
 
 # layout plots of the drawn cells, from the GDS that the extraction writes
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-png: layouts
 	signoff extract signoff/core.toml $(DRAWN)
 	@mkdir -p doc/img

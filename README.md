@@ -84,8 +84,8 @@ to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off
 `SIGNOFF OPEN` means that every miss is on the pending list, signoff/pending, which CI
 prints.
 
-You need ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with
-the packages in requirements.txt, and `signoff`.
+You need ngspice, xschem, Magic, KLayout's Python module, the IHP SG13G2 PDK under
+`$PDK_ROOT`, GNU make, Python 3 with the packages in requirements.txt, and `signoff`.
 
 | command | what it does |
 |---|---|
@@ -94,15 +94,18 @@ the packages in requirements.txt, and `signoff`.
 | `make pd-pulse` | the chain with a 100 us power-down pulse during conversion, at tt |
 | `make chain-5mv` | the chain at 5 mV with the hold-node range, at every corner |
 | `make clk-start` | the offset started with `clk` high against `clk` low, at tt |
+| `make layouts` | draws the filter, bias bank and buffer in Magic from their scripts and extracts them |
+| `make layout-png` | plots the drawn cells into doc/img |
+| `make crossings` | the short benches and the chain at the crossing corners (doc/crossings.rst) |
 | `make cpu-time` | CPU time of each whole-chain bench at tt |
 
 ## Files
 
 | folder | contents |
 |---|---|
-| design/ | leaf schematics (xschem), `lockin_core.spice` and `lockin.spice` |
+| design/ | leaf schematics (xschem), the drawn cells' Magic scripts (`lpf_layout.tcl` and so on), `lockin_core.spice` and `lockin.spice` |
 | benches/ | one ngspice deck a bench |
 | scripts/ | measurement scripts shared by the benches |
 | tests/ | pytest tests, test inputs in cases/, planted faults in faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, CPU times |
+| signoff/ | the configurations (`lockin.toml` for the chain, `core.toml` for the drawn cells, crossings/ for `make crossings`), the locked limits and the pending list |
+| doc/ | design review, design notes, crossings, CPU times, layout plots in img/ |
