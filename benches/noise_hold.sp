@@ -32,6 +32,13 @@ wrdata noise_hold.txt onoise_spectrum
 ac lin 1 100k 100k
 let preamp_gain = vm(p) / vm(tone_src)
 print preamp_gain
+
+* preamplifier input noise at 100 kHz, the source resistor made silent
+alter rtone noisy=0
+noise v(p) vtone lin 3 99k 101k
+setplot previous
+let preamp_noise_nv = 1e9 * inoise_spectrum[1]
+print preamp_noise_nv
 .endc
 
 .end

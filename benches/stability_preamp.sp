@@ -29,6 +29,37 @@ meas ac preamp_loop_gain_db max tdb from=100 to=1e5
 let preamp_pm_deg = 180 + preamp_phase
 print preamp_pm_deg
 
+* smallest VDS margin of the OTA at the held operating point
+* The margin is taken against the model's own saturation voltage, because the fold
+* sources run in moderate inversion, where a fixed 100 mV would overstate it.
+op
+let margin = 1
+set worst = none
+foreach device mi1 mi2 mt mn1 mn2
+  let vsat = @n.xpre.x{$device}.nsg13_lv_nmos[vds] - @n.xpre.x{$device}.nsg13_lv_nmos[vdss]
+  if vsat < margin
+    let margin = vsat
+    set worst = $device
+  end
+end
+foreach device mn3 mn4
+  let vsat = @n.xpre.x{$device}.nsg13_hv_nmos[vds] - @n.xpre.x{$device}.nsg13_hv_nmos[vdss]
+  if vsat < margin
+    let margin = vsat
+    set worst = $device
+  end
+end
+foreach device mp1 mp2 mp3 mp4
+  let vsat = @n.xpre.x{$device}.nsg13_lv_pmos[vds] - @n.xpre.x{$device}.nsg13_lv_pmos[vdss]
+  if vsat < margin
+    let margin = vsat
+    set worst = $device
+  end
+end
+let preamp_vds_margin_mv = 1000 * margin
+print preamp_vds_margin_mv
+echo "stability_preamp: smallest VDS margin at $worst"
+
 * closed-loop gain and high-pass corner
 alter iprobe ac = 0
 alter vtone ac = 1

@@ -100,18 +100,18 @@ C {lab_pin.sym} 680 -450 0 0 {name=p54 lab=vcn}
 C {lab_pin.sym} 720 -420 0 1 {name=p55 lab=srcr}
 C {lab_pin.sym} 720 -450 0 1 {name=p56 lab=vss}
 T {cascode, wide and long: WI at 0.3 uA} 760 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MN3 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=MN3 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=p57 lab=srcl}
 C {lab_pin.sym} 280 -300 0 0 {name=p58 lab=mirror}
 C {lab_pin.sym} 320 -270 0 1 {name=p59 lab=vss}
 C {lab_pin.sym} 320 -300 0 1 {name=p60 lab=vss}
-T {mirror, narrow: VGS lifts MN1 out of triode} 360 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MN4 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {thick oxide: its VGS of 0.49 to 0.65 V saturates MN1 and MN3} 360 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=MN4 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=p61 lab=srcr}
 C {lab_pin.sym} 680 -300 0 0 {name=p62 lab=mirror}
 C {lab_pin.sym} 720 -270 0 1 {name=p63 lab=vss}
 C {lab_pin.sym} 720 -300 0 1 {name=p64 lab=vss}
-T {mirror, narrow: VGS lifts MN1 out of triode} 760 -310 0 0 0.2 0.2 {}
+T {mirror image of MN3} 760 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -650 0 0 {name=MI1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -680 0 1 {name=p65 lab=foldl}
 C {lab_pin.sym} 1080 -650 0 0 {name=p66 lab=inp}
