@@ -13,7 +13,7 @@ DRAWN := lpf bias
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layouts demo test pytest signoff pd-pulse chain-5mv clk-start cpu-time clean
+.PHONY: all netlists layouts demo test pytest signoff pd-pulse chain-5mv clk-start phase cpu-time clean
 
 all: netlists layouts
 
@@ -54,6 +54,10 @@ chain-5mv: netlists
 # offset started with clk high against clk low, at tt
 clk-start: netlists
 	signoff sim signoff/lockin.toml clk_start --corner tt
+
+# gain against tone delay and the window inside the typical limits, at tt
+phase: netlists
+	signoff sim signoff/lockin.toml phase --corner tt
 
 # CPU time of each whole-chain bench at tt, one ngspice thread each
 WHOLE_CHAIN := chain chain_5mv wake offset clk_start pd_pulse

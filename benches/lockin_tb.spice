@@ -7,9 +7,11 @@ iiref iref_sup iref 1u
 riref iref_sup iref 100meg
 
 * tone through 10 kOhm, at mid-level until t_rel, then in phase with clk (antiphase for tone_pp < 0)
+* and t_tone later than it (earlier for t_tone < 0)
+.param t_tone=0
 vtone_cm tone_cm 0 {0.6 - tone_pp/2}
-vtone_sq tone_sq tone_cm pulse(0 {tone_pp} {t_rel} 10n 10n {5u - 10n} 10u)
-vtone_mid tone_src tone_sq pwl(0 {tone_pp/2} {t_rel} {tone_pp/2} {t_rel + 10n} 0)
+vtone_sq tone_sq tone_cm pulse(0 {tone_pp} {t_rel + t_tone} 10n 10n {5u - 10n} 10u)
+vtone_mid tone_src tone_sq pwl(0 {tone_pp/2} {t_rel + t_tone} {tone_pp/2} {t_rel + t_tone + 10n} 0)
 rtone tone_src in 10k
 
 * complementary clocks through 1 kOhm, rising edges on multiples of 10 us plus t_clk
