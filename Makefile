@@ -14,7 +14,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layouts layout-png demo test pytest signoff pd-pulse chain-5mv clk-start crossings cpu-time clean
+.PHONY: all netlists layouts layout-png demo test pytest signoff pd-pulse chain-5mv clk-start phase crossings cpu-time clean
 
 all: netlists layouts
 
@@ -47,20 +47,24 @@ build/merged/%.spice: build/layout/%.mag build/netlist/lvs/%.spice
 	$(PYTHON) scripts/merge_extracted.py build/extracted/$*.spice $@
 
 # chain at tt, its figures printed
-demo: netlists
+demo: netlists layouts
 	signoff sim signoff/lockin.toml chain --corner tt
 
 # 100 us power-down pulse during conversion, at tt
-pd-pulse: netlists
+pd-pulse: netlists layouts
 	signoff sim signoff/lockin.toml pd_pulse --corner tt
 
 # 5 mV tone and the hold-node range, at every corner
-chain-5mv: netlists
+chain-5mv: netlists layouts
 	signoff sim signoff/lockin.toml chain_5mv --corner tt,ss_cold,ff_hot
 
 # offset started with clk high against clk low, at tt
-clk-start: netlists
+clk-start: netlists layouts
 	signoff sim signoff/lockin.toml clk_start --corner tt
+
+# gain against tone delay and the window inside the typical limits, at tt
+phase: netlists layouts
+	signoff sim signoff/lockin.toml phase --corner tt
 
 # each block's short benches and the whole chain at the crossings
 CROSSINGS := ss_high_vdd,ff_low_vdd,ss_bcs,ff_wcs
@@ -78,7 +82,7 @@ layout-png: layouts
 
 # CPU time of each whole-chain bench at tt, one ngspice thread each
 WHOLE_CHAIN := chain chain_5mv wake offset clk_start pd_pulse
-cpu-time: netlists
+cpu-time: netlists layouts
 	@for bench in $(WHOLE_CHAIN); do \
 	  /usr/bin/time -f "$$bench: %U s user, %e s wall" signoff sim signoff/lockin.toml $$bench --corner tt >/dev/null || exit $$?; \
 	done
