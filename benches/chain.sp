@@ -45,6 +45,8 @@ print preamp_settle_pct
 * run in antiphase at 2 mV
 alterparam tone_pp=-2m
 reset
+* A reset restores the configured tolerance, so relax it again.
+option reltol=1e-3
 optran 0 0 0 1u 1m 0
 tran 10n 1.52m 0 200n
 let vdiff = v(outp) - v(outn)

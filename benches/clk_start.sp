@@ -25,6 +25,8 @@ set high_plot = $curplot
 * clk low at the start
 alterparam t_clk=5u
 reset
+* A reset restores the configured tolerance, so relax it again.
+option reltol=1e-3
 optran 0 0 0 1u 1m 0
 tran 10n 1.02m 0 200n
 let vdiff = v(outp) - v(outn)

@@ -208,9 +208,10 @@ controller. That reading added nine cases.
      - The planted circuit fault patches ``lpf.sch``, which no bench simulates once the
        filter has a layout.
      - serious
-     - The circuit fault ``outbuf_wide_tail`` now patches the output buffer, which
-       stays schematic. Its tail mirror is typed at 40 um instead of 4 um, and the
-       buffer's phase margin falls to 51 to 53 deg on the short ``stability`` bench.
+     - The circuit fault ``preamp_long_cascode`` now patches the preamplifier, which
+       stays schematic (the filter, the bias bank and the buffer are drawn). Its PMOS
+       cascodes are typed 40 um long instead of 4 um, and the preamplifier's phase
+       margin falls to 28 to 37 deg on the short ``stability`` bench.
      - The faults group of ``signoff run signoff/lockin.toml``.
    * - R19
      - A centroid unit swapped with a dummy, or one division unit off its net, is
