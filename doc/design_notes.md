@@ -22,8 +22,8 @@ droop of 0.76 % in a half-period.
 device at 100 kHz, so the gate is 8 um2. The output's DC level at ff_hot stays within
 1.1 mV of vmid despite the extra gate leakage.
 
-**Noise above the block target (open).** The preamplifier's input noise is 41.6 nV/rtHz
-at 100 kHz at tt, against the plan's 30 nV/rtHz. The PMOS fold sources must sit in
+**Noise above the block target (open).** The preamplifier's input noise is 42.2 nV/rtHz
+at 100 kHz at tt (41.6 before the thick-oxide mirror), against the plan's 30 nV/rtHz. The PMOS fold sources must sit in
 moderate inversion to fit the headroom at 1.08 V, so their thermal noise matches the
 input pair's, and the input flicker adds as much again. Reaching the target needs about
 7.5 uA. The block target is not a row of the specification. The chain's own estimate is
@@ -42,10 +42,17 @@ Cin/Cf, so the output starts 21 to 41 mV below vmid from the systematic offset a
 and by more with mismatch. The settle controller's follower phase, which shorts the
 output to the inverting input while the OTA is biased, removes the gain of 44.
 
-**Cascode out of saturation (open).** The diode-side NMOS cascode MN1 of the
-low-voltage mirror is in triode at tt (VDS 60 mV against 112 mV) and at ff_hot. It
-carries no signal but adds systematic offset. Narrowing MN3 and MN4 to 0.5/8 only
-traded against MN3's own margin at ff_hot, so MN1 needs a separate, lower gate bias.
+**Cascode out of saturation.** The diode-side NMOS cascode MN1 of the low-voltage
+mirror was in triode at tt (1.5 mV below its saturation voltage) and at ff_hot (75 mV
+below). It carries no signal but adds systematic offset. Narrowing MN3 and MN4 to 0.5/8
+only traded against MN3's own margin at ff_hot. A separate gate bias for MN1 cannot
+help either, because MN3's gate sits on MN1's drain, so MN3's VGS must cover both
+devices' VDS. At ff_hot a thin-oxide MN3 of any size from 0.15/8 to 16/2 leaves at most
+0.11 V above its own saturation voltage, and MN1 needs 0.124 V even in weak inversion.
+MN3 and MN4 are now thick-oxide 8/4 devices with a VGS of 0.49 to 0.65 V. The
+`stability` bench prints the smallest VDS margin of the OTA (VDS less the model's
+saturation voltage), which is 99.7, 83.8 and 93.9 mV at tt, ss_cold and ff_hot. The
+input noise rose by about 1.7 %, and the DC loop gain by about 2.5 dB.
 
 **Revision 2: bias-controlled pseudo-resistors.** Each pseudo-resistor is two stacks
 of four 0.15/10 PMOS joined at a midpoint, each stack's well at its outer terminal and
@@ -257,3 +264,16 @@ multi-finger devices and drops the dummies (`scripts/merge_extracted.py`), keepi
 every extracted capacitance. `lockin.toml` simulates that netlist, which signoff
 matches against the schematic before it is used. The same run then took 105 s and gave
 the same offset to 0.01 uV. `core.toml` keeps Magic's own unit-level extraction.
+
+## Simulation, continued
+
+**A reset undid the relaxed tolerance.** `option reltol=1e-3` in a control block holds
+only until the next `reset`, which restores the configuration's reltol of 1e-4. The
+antiphase run of `chain` and the second start of `clk_start` therefore ran at 1e-4, and
+the first `phase` run read 33.96 instead of 34.12 at 100 ns early. Every deck now sets
+the option again after each reset.
+
+**The quarter-period tone was not settled at 1.52 ms.** With the tone 2.5 us late the
+output still drifted by 1.0 % per 100 us at 1.52 ms, with about the preamplifier's
+high-pass time constant. The `phase` bench reads that point at 2.52 ms, where the drift
+is 0.18 %.
