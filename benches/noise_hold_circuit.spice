@@ -1,0 +1,20 @@
+* preamplifier with path A tracking, both filters on the hold nodes, low range
+
+vsup vdd 0 {vdd}
+vrange range 0 0
+viref_sup iref_sup 0 {vdd}
+iiref iref_sup iref 1u
+xbias vdd 0 iref range pd vmid rst rstb ib_pre ib_lpfa ib_lpfb ib_bufa ib_bufb bias
+
+vtone tone_src 0 dc {vdd/2} ac 1
+rtone tone_src in 10k
+xpre vdd 0 in p p vmid ib_pre rst rstb preamp
+vclk clk 0 {vdd}
+vclkb clkb 0 0
+xmix vdd 0 p clk clkb ha hb vmid rst rstb mixer
+xlpfa vdd 0 ha flta flta ib_lpfa vmid rst rstb lpf
+xlpfb vdd 0 hb fltb fltb ib_lpfb vmid rst rstb lpf
+
+* Hold node B has no DC path but leakage while clk is high, which stops the operating
+* point at ss_cold, so a noiseless 1 GOhm ties it to vmid.
+rhb hb vmid 1g noisy=0
