@@ -19,13 +19,17 @@ class DeckError(Exception):
     pass
 
 
-def failures(log):
+def failures(log, optran=False):
     """The lines of an ngspice log that void its results.
 
     An operating point found only by the transient fallback counts, since an .ac or
-    .noise result about such a point is meaningless.
+    .noise result about such a point is meaningless, unless the deck asks for a
+    transient operating point itself (optran).
     """
-    return [line.strip() for line in log.splitlines() if FAILURES.search(line)]
+    found = [line.strip() for line in log.splitlines() if FAILURES.search(line)]
+    if optran:
+        found = [line for line in found if "Transient op started" not in line]
+    return found
 
 
 def figures(log):
@@ -42,6 +46,9 @@ def figures(log):
 
 INCLUDE = re.compile(r'^(\s*\.include\s+)"?([^"\s]+)"?\s*$', re.IGNORECASE)
 HELD = re.compile(r"^\.ic\s+(v\([^()\s]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
+RELAXED = re.compile(r"^\s*option\s+reltol\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+OPTRAN = re.compile(r"^\s*optran\b", re.IGNORECASE | re.MULTILINE)
+STEP_COLLAPSE = re.compile(r"Timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 def wrapped(deck_text, header, netlist, home=None):
@@ -87,31 +94,61 @@ def hold(folder):
         held.with_suffix(".nodeset").write_text(nodesets(held.read_text()))
 
 
-def run(deck, folder, header, netlist, minutes=20):
-    """Write, run and check one deck; return its figures."""
-    deck = Path(deck)
-    if not deck.is_file():
-        raise DeckError(f"{deck}: missing")
-    target = Path(folder) / (deck.stem + ".sp")
-    target.write_text(wrapped(deck.read_text(), header, netlist, deck.parent))
-    print(f"run_decks: {deck.stem}", flush=True)
+def strict(deck_text):
+    """The deck without its relaxed-tolerance lines, so that the configured tolerance holds."""
+    return RELAXED.sub("* relaxed tolerance removed for the rerun", deck_text)
+
+
+def step_collapsed(bad):
+    """True when a log's first failure is the time step collapsing; what follows it is its echo."""
+    return bool(bad) and bool(STEP_COLLAPSE.search(bad[0]))
+
+
+def simulate(deck_text, name, folder, minutes):
+    """Run one wrapped deck in the folder; return ngspice's exit code and log."""
+    target = Path(folder) / (name + ".sp")
+    target.write_text(deck_text)
     try:
         done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
-        raise DeckError(f"{deck.stem}: no result after {minutes} minutes") from None
+        raise DeckError(f"{name}: no result after {minutes} minutes") from None
     log = done.stdout + done.stderr
-    (Path(folder) / (deck.stem + ".log")).write_text(log)
-    bad = failures(log)
-    if done.returncode != 0 or bad:
-        raise DeckError(f"{deck.stem}: ngspice exit {done.returncode}; " + "; ".join(bad[:3]))
+    (Path(folder) / (name + ".log")).write_text(log)
+    return done.returncode, log
+
+
+def run(deck, folder, header, netlist, minutes=20, rerun_strict=False):
+    """Write, run and check one deck; return its figures.
+
+    With rerun_strict, a deck whose relaxed tolerance let the time step collapse is run
+    once more at the configured tolerance, and only that second run's figures count.
+    """
+    deck = Path(deck)
+    if not deck.is_file():
+        raise DeckError(f"{deck}: missing")
+    text = wrapped(deck.read_text(), header, netlist, deck.parent)
+    print(f"run_decks: {deck.stem}", flush=True)
+    optran = bool(OPTRAN.search(text))
+    code, log = simulate(text, deck.stem, folder, minutes)
+    bad = failures(log, optran)
+    if rerun_strict and step_collapsed(bad) and RELAXED.search(text):
+        print(f"run_decks: {deck.stem}: time step collapsed at the relaxed tolerance; "
+              f"rerun at the configured tolerance, first log in {deck.stem}_relaxed.log", flush=True)
+        (Path(folder) / (deck.stem + ".log")).rename(Path(folder) / (deck.stem + "_relaxed.log"))
+        code, log = simulate(strict(text), deck.stem, folder, minutes)
+        bad = failures(log, optran)
+    if code != 0 or bad:
+        raise DeckError(f"{deck.stem}: ngspice exit {code}; " + "; ".join(bad[:3]))
     hold(folder)
     return figures(log)
 
 
 def main(argv):
     # Run every deck even after one fails, so that each log is there to read
-    if len(argv) < 2:
-        print("usage: run_decks.py DECK [DECK ...]", file=sys.stderr)
+    rerun_strict = len(argv) > 1 and argv[1] == "--rerun-strict"
+    decks = argv[2:] if rerun_strict else argv[1:]
+    if not decks:
+        print("usage: run_decks.py [--rerun-strict] DECK [DECK ...]", file=sys.stderr)
         return 2
     try:
         folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
@@ -119,9 +156,9 @@ def main(argv):
         print(f"run_decks: {missing} is not set", file=sys.stderr)
         return 2
     failed = 0
-    for deck in argv[1:]:
+    for deck in decks:
         try:
-            for line in run(deck, folder, header, netlist):
+            for line in run(deck, folder, header, netlist, rerun_strict=rerun_strict):
                 print(line)
         except DeckError as problem:
             print(f"run_decks: {problem}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Tests of the deck driver's checks."""
 
+import pathlib
 import shutil
 
 import pytest
@@ -107,3 +108,78 @@ def test_deck_after_a_failed_held_state_fails(tmp_path):
     run_folder.mkdir()
     with pytest.raises(run_decks.DeckError):
         run_decks.run(deck, run_folder, tmp_path / "h.spice", tmp_path / "n.spice")
+
+
+RELAXED_DECK = """offset: a long transient
+.control
+option reltol=1e-3
+optran 0 0 0 1u 1m 0
+tran 10n 1m 0 200n
+print input_mv
+.endc
+"""
+COLLAPSED_LOG = """Note: Transient op started
+doAnalyses: TRAN:  Timestep too small; time = 0.000985011, timestep = 2.5e-19: trouble with node "iref"
+tran simulation(s) aborted
+Error: incomplete or empty netlist
+"""
+
+
+def test_a_deck_that_asks_for_optran_may_use_it():
+    assert run_decks.failures("Note: Transient op started\n", optran=True) == []
+    assert run_decks.failures("Note: Transient op started\n") == ["Note: Transient op started"]
+
+
+def test_step_collapse_is_told_from_other_failures():
+    assert run_decks.step_collapsed(run_decks.failures(COLLAPSED_LOG, optran=True))
+    assert not run_decks.step_collapsed(["Error: no such vector as tdb.", "tran simulation(s) aborted"])
+    assert not run_decks.step_collapsed([])
+
+
+def test_strict_deck_drops_only_the_relaxed_tolerance():
+    strict = run_decks.strict(RELAXED_DECK)
+    assert "reltol" not in strict
+    assert strict.replace("* relaxed tolerance removed for the rerun\n", "option reltol=1e-3\n") == RELAXED_DECK
+
+
+def fake_ngspice(logs):
+    """A stand-in for simulate that writes each given log in turn."""
+    decks = []
+
+    def simulate(text, name, folder, minutes):
+        decks.append(text)
+        log = logs[len(decks) - 1]
+        (pathlib.Path(folder) / (name + ".log")).write_text(log)
+        return (1 if "aborted" in log else 0), log
+    return simulate, decks
+
+
+def test_collapsed_run_is_rerun_at_the_configured_tolerance(tmp_path, monkeypatch):
+    deck = tmp_path / "offset.sp"
+    deck.write_text(RELAXED_DECK)
+    simulate, decks = fake_ngspice([COLLAPSED_LOG, "Note: Transient op started\ninput_mv = 0.146\n"])
+    monkeypatch.setattr(run_decks, "simulate", simulate)
+    assert run_decks.run(deck, tmp_path, "/h.spice", "/n.spice", rerun_strict=True) == ["input_mv = 0.146"]
+    assert "reltol" in decks[0] and "reltol" not in decks[1]
+    assert (tmp_path / "offset_relaxed.log").read_text() == COLLAPSED_LOG
+
+
+@pytest.mark.parametrize("rerun_strict, second", [(False, None), (True, COLLAPSED_LOG)])
+def test_collapse_fails_without_the_rerun_or_when_the_rerun_collapses(tmp_path, monkeypatch, rerun_strict, second):
+    deck = tmp_path / "offset.sp"
+    deck.write_text(RELAXED_DECK)
+    simulate, decks = fake_ngspice([COLLAPSED_LOG, second])
+    monkeypatch.setattr(run_decks, "simulate", simulate)
+    with pytest.raises(run_decks.DeckError):
+        run_decks.run(deck, tmp_path, "/h.spice", "/n.spice", rerun_strict=rerun_strict)
+    assert len(decks) == (2 if rerun_strict else 1)
+
+
+def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
+    deck = tmp_path / "offset.sp"
+    deck.write_text(RELAXED_DECK)
+    simulate, decks = fake_ngspice(["Error: no such vector as input_mv.\n"])
+    monkeypatch.setattr(run_decks, "simulate", simulate)
+    with pytest.raises(run_decks.DeckError):
+        run_decks.run(deck, tmp_path, "/h.spice", "/n.spice", rerun_strict=True)
+    assert len(decks) == 1

@@ -76,6 +76,44 @@ the hold nodes reach 160 mV from vmid at ss_cold, beyond the plan's vmid +/- 0.1
 because 1.5 ms after the reset the preamplifier output is still 40 to 50 mV off
 centre. The settle controller's re-centring is meant to remove that start offset.
 
+## Tone against clock
+
+The track-and-hold samples each level at the `clk` edge where the tone switches, so the
+tone must not lead `clk`. The conversion gain stays within its typical limits of 37 to
+43 for a tone from 71 ns before to 443 ns after the `clk` edge. Outside that window it
+falls steeply on the leading side.
+
+| tone delay after clk | -100 ns | -75 ns | -50 ns | 0 | 100 ns | 425 ns | 450 ns | 2.5 us |
+|---|---|---|---|---|---|---|---|---|
+| gain | 34.21 | 36.67 | 38.96 | see `chain` | 39.41 | 37.13 | 36.95 | 22.00 |
+
+These figures come from `make phase` at tt with the filter, bias bank and buffers
+extracted. The window's edges are interpolated between the points beside them. The
+quarter-period point is read at 2.52 ms, because its output still moves at 1.5 ms.
+
+## Layout
+
+The filter, the bias bank and the buffer are drawn by Magic scripts beside their
+schematics (design/lpf_layout.tcl and so on), with the kit's devices placed and wired
+by hand. `make layouts` draws them and extracts their capacitance, and
+`signoff run signoff/core.toml` holds them to the kit's DRC deck, LVS and the
+drawn filter's bandwidth ratio. Every bench of `signoff/lockin.toml` simulates the
+extracted cells, with their unit transistors merged back into the schematic's
+multi-finger devices and their tied-off dummies dropped, which keeps the long
+transients at the schematic's CPU time. The preamplifier and the mixer are not drawn
+yet and are simulated from their schematics with estimated wire loads.
+
+| cell | size | matched groups |
+|---|---|---|
+| `lpf` | 120.2 um by 160.5 um | 4:1 input split in one common-centroid group with end dummies; 5:1 PMOS mirrors as interdigitated 0.5 um by 10 um fingers with dummies; 20 pF as a 4 by 4 array of 28.85 um MIM units on one bottom-plate sheet on vss |
+| `bias` | 141.3 um by 105.4 um | 79-unit division array (4 diode, 71 switched, 4 output units) point-symmetric inside a dummy ring; PMOS master mirror and NMOS sinks common-centroid with dummies; the vmid divider as two interleaved sets of ten rhigh segments |
+| `outbuf` | 34.7 um by 32.4 um | input pair ABBA with dummies; PMOS mirrors and the thick-oxide fold mirror side by side with dummies |
+
+Guard rings surround the subthreshold devices. The plots in doc/img come from
+`make layout-png`.
+
+![lpf](doc/img/lpf_layout.png) ![bias](doc/img/bias_layout.png) ![outbuf](doc/img/outbuf_layout.png)
+
 ## Verification
 
 The project's sign-off is the `signoff` command, which this project needs installed

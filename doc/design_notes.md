@@ -277,3 +277,16 @@ the option again after each reset.
 output still drifted by 1.0 % per 100 us at 1.52 ms, with about the preamplifier's
 high-pass time constant. The `phase` bench reads that point at 2.52 ms, where the drift
 is 0.18 %.
+
+**The time step collapsed in two offset samples.** With the filter, bias bank and
+buffers extracted, 2 of the 60 offset runs at reltol 1e-3 stopped with "timestep too
+small" at node iref, one right after the release at 23.6 us and one at a clock edge at
+0.985 ms (tt, 70 C, samples 28 and 6). The node was quiet when the step collapsed. The
+same runs completed at reltol 1e-4 or 5e-4 or with trtol 1. A 1 pF capacitor on iref,
+itl4 = 50, vntol = 1e-7, abstol = 1e-14, gmin = 1e-11, rshunt = 1e12, a 100 ns maximum
+step and coupling capacitors taken to ground all left sample 6 failing, at the same
+or another clock edge. Running all 60 samples at 1e-4 would take about 195 CPU-minutes
+alone. The offset bench is therefore a command bench (`run_decks.py --rerun-strict`):
+a run whose time step collapses at the relaxed tolerance is run once more at the
+configured reltol of 1e-4, and only the second run counts. Its first log is kept beside
+it.
