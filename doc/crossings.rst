@@ -42,12 +42,12 @@ corners. Slow devices at low supply and cold is ss_cold itself, which CI runs.
      - 70 C
      - wcs
 
-Every figure is from the run on the design of this revision, with the filter, the
-bias bank and the buffers extracted and the preamplifier and mixer as schematics.
-The ``noise`` figures come from a second run of that bench alone
-(``signoff sim signoff/crossings/crossings.toml noise --corner
-ss_high_vdd,ff_low_vdd,ss_bcs,ff_wcs``), made after the bench was mended as described
-below. All other figures come from ``make crossings``.
+``make crossings`` ran on commit 8522175, with the filter, the bias bank and the
+buffers extracted and the preamplifier and mixer as schematics. The ``noise`` figures
+come from a second run of that bench alone (``signoff sim
+signoff/crossings/crossings.toml noise --corner
+ss_high_vdd,ff_low_vdd,ss_bcs,ff_wcs``), made with the bench as mended below (commit
+7cb69da). The circuits are those of 3179c30.
 
 Results
 -------

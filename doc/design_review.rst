@@ -178,7 +178,11 @@ controller. That reading added nine cases.
        1e-4 figures, and the 5 mV run of ``chain`` moved to ``make chain-5mv``. A
        three-point exponential extrapolation of the offset runs was tried and
        dropped, because the output settles with two time constants (see the design
-       notes). The controller, the model and the extracted core are not built yet.
+       notes). The extracted cells are simulated with their unit transistors merged
+       back into multi-finger devices, which keeps an offset run at about the
+       schematic's CPU time. An offset run whose time step collapses at the relaxed
+       tolerance is run once more at 1e-4. The controller and the model are not built
+       yet.
      - CI wall and CPU time with the per-bench table in :doc:`cpu_time`.
    * - R15
      - The kit's Magic generator draws a cap_cmim of at most 30 um a side, and netgen

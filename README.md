@@ -42,39 +42,52 @@ precharge.
 
 ## Results
 
-Every figure below is a schematic figure (transistors with estimated wire loads) from
-the CI run of `signoff run signoff/lockin.toml` on a clean clone of commit f32a7d4,
-except the 5 mV rows, which come from `make chain-5mv` on the same sources. The
-corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C).
+Every figure below comes from the CI run on a clean clone of commit 3179c30, except
+where the table names a make target. `make chain-5mv` and `make pd-pulse` ran on
+commit 7cb69da, whose circuits and benches for them are those of 3179c30. The corners are tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The label says what was simulated. In
+"extracted core" figures the filter, the bias bank and the buffers are extracted from
+their layouts and the preamplifier and the mixer are schematics with estimated wire
+loads. "Extracted" figures have every cell of the bench extracted. No figure comes
+from a model yet.
 
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| conversion gain, 2 mV, high range (`chain`) | 37 to 43 at tt, 34 to 46 | 40.12 | 40.40 | 39.81 |
-| gain with the tone in antiphase (`chain`) | -43 to -37 at tt, -46 to -34 | -40.16 | -40.42 | -39.81 |
-| gain at 5 mV (`chain_5mv`, no row) | | 40.62 | 40.81 | 40.26 |
-| hold-node range from vmid at 5 mV, mV (`chain_5mv`, no row) | | -71 to 150 | -62 to 160 | -88 to 133 |
-| low-range bandwidth, Hz (`lpf_ac`) | 25 to 60 | 43.4 | 41.9 | 43.5 |
-| high-range bandwidth, Hz (`lpf_ac`) | 500 to 1100 | 736 | 706 | 741 |
-| bandwidth ratio (`lpf_ac`) | 15 to 24 | 16.97 | 16.84 | 17.03 |
-| bandwidth ratio, 30 mismatch samples at tt (`lpf_ac`) | 15 to 24 | 16.47 to 17.44 | | |
-| filter DC gain, low over high range (`lpf_ac`) | 0.98 to 1.02 | 0.9999 | 1.0003 | 0.9957 |
-| input noise, low range, uV rms (`noise`, estimate from .noise with fold-over) | at most 5 (stretch 2.5) | 2.36 | 2.28 | 2.51 |
-| input offset, mean -/+ 3 sigma of 30 samples at 27 C, mV (`offset`) | -1 to 1 | -0.556 to 0.511 | | |
-| input offset, mean -/+ 3 sigma of 30 samples at 70 C, mV (`offset`) | -1 to 1 | -0.541 to 0.498 | | |
-| supply current, uA (`chain`) | at most 12 at tt (stretch 6) | 7.11 | 6.64 | 7.62 |
-| preamplifier settling error, % (`chain`) | at most 5 | 0.35 | 0.24 | 0.39 |
-| preamplifier phase margin, deg (`stability`) | at least 60 | 92.1 | 93.4 | 89.7 |
-| filter phase margin, deg (`stability`) | at least 60 | 89.8 | 89.9 | 89.8 |
-| buffer phase margin, deg (`stability`) | at least 60 | 71.7 | 72.2 | 71.4 |
-| gain 1.5 ms after a wake (`wake`) | 34 to 46 | 40.16 | 40.52 | 39.81 |
-| offset, clk high minus clk low at start, mV (`clk_start`) | -0.05 to 0.05 | -0.0011 | | |
-| model against transistors | -5 to 5 % | not built | | |
+| figure (bench) | limit | label | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| conversion gain, 2 mV, high range (`chain`) | 37 to 43 at tt, 34 to 46 | extracted core | 40.15 | 40.39 | 39.85 |
+| gain with the tone in antiphase (`chain`) | -43 to -37 at tt, -46 to -34 | extracted core | -40.15 | -40.39 | -39.85 |
+| gain at 5 mV (`make chain-5mv`, no row) | | extracted core | 40.64 | 40.80 | 40.27 |
+| hold-node range from vmid at 5 mV, mV (`make chain-5mv`, no row) | | extracted core | -71 to 150 | -61 to 161 | -89 to 133 |
+| low-range bandwidth, Hz (`lpf_ac`) | 25 to 60 | extracted | 43.1 | 41.7 | 43.2 |
+| high-range bandwidth, Hz (`lpf_ac`) | 500 to 1100 | extracted | 732 | 702 | 737 |
+| bandwidth ratio (`lpf_ac`) | 15 to 24 | extracted | 16.97 | 16.83 | 17.05 |
+| bandwidth ratio of the drawn cells (`core_bw_ratio`, `signoff/core.toml`) | 15 to 24 | extracted, unit devices | 16.96 | 16.83 | 17.05 |
+| bandwidth ratio, 30 mismatch samples at tt (`lpf_ac`) | 15 to 24 | extracted | 16.51 to 17.59 | | |
+| filter DC gain, low over high range (`lpf_ac`) | 0.98 to 1.02 | extracted | 1.0000 | 1.0003 | 0.9969 |
+| input noise, low range, uV rms (`noise`, estimate from .noise with fold-over) | at most 5 (stretch 2.5) | extracted core | 2.36 | 2.29 | 2.50 |
+| input offset, mean -/+ 3 sigma of 30 samples at 27 C, mV (`offset`) | -1 to 1 | extracted core | -0.503 to 0.494 | | |
+| input offset, mean -/+ 3 sigma of 30 samples at 70 C, mV (`offset`) | -1 to 1 | extracted core | -0.492 to 0.483 | | |
+| supply current, uA (`chain`) | at most 12 at tt (stretch 6) | extracted core | 7.10 | 6.64 | 7.62 |
+| preamplifier settling error, % (`chain`) | at most 5 | extracted core | 0.35 | 0.26 | 0.39 |
+| preamplifier phase margin, deg (`stability`) | at least 60 | extracted core | 91.5 | 92.7 | 90.4 |
+| filter phase margin, deg (`stability`) | at least 60 | extracted core | 89.8 | 89.8 | 89.7 |
+| buffer phase margin, deg (`stability`) | at least 60 | extracted core | 71.4 | 72.0 | 71.1 |
+| gain 1.5 ms after a wake (`wake`) | 34 to 46 | extracted core | 40.20 | 40.52 | 39.84 |
+| offset, clk high minus clk low at start, mV (`clk_start`) | -0.05 to 0.05 | extracted core | -0.0007 | | |
+| gain 1.5 ms after a 100 us power-down pulse (`make pd-pulse`, no row) | | extracted core | 40.27 | | |
+| model against transistors | -5 to 5 % | model | not built | | |
+
+Other figures of the same CI run, with no row: the preamplifier's smallest VDS margin
+(VDS less the model's saturation voltage) is 99.7, 83.8 and 93.9 mV, its DC loop gain
+55.4, 53.9 and 58.3 dB, its high-pass corner 263, 234 and 402 Hz, and its input noise
+at 100 kHz 42.2, 39.8 and 46.8 nV/rtHz, at tt, ss_cold and ff_hot. The crossings of
+devices, supply, temperature and passives are in doc/crossings.rst.
 
 The model and the settle controller's rows stand on the pending list. The supply
-current and noise stretch goals are missed (7.1 uA at tt, 2.51 uV at ff_hot). At 5 mV
-the hold nodes reach 160 mV from vmid at ss_cold, beyond the plan's vmid +/- 0.15 V,
-because 1.5 ms after the reset the preamplifier output is still 40 to 50 mV off
-centre. The settle controller's re-centring is meant to remove that start offset.
+current stretch goal is missed (7.1 uA at tt), and the noise stretch goal is met by a
+margin of 3 nV at ff_hot. At 5 mV the hold nodes reach 161 mV from vmid at ss_cold,
+beyond the plan's vmid +/- 0.15 V, because after the reset the preamplifier output
+starts off centre (122 mV at tt and 167 mV at ff_hot 0.2 ms after a wake). The settle
+controller's follower and re-centring are meant to remove that start offset.
 
 ## Tone against clock
 
@@ -87,8 +100,8 @@ falls steeply on the leading side.
 |---|---|---|---|---|---|---|---|---|
 | gain | 34.21 | 36.67 | 38.96 | see `chain` | 39.41 | 37.13 | 36.95 | 22.00 |
 
-These figures come from `make phase` at tt with the filter, bias bank and buffers
-extracted. The window's edges are interpolated between the points beside them. The
+These figures come from `make phase` at tt on commit 8522175, with the filter, bias
+bank and buffers extracted; its circuits and the `phase` bench are those of 3179c30. The window's edges are interpolated between the points beside them. The
 quarter-period point is read at 2.52 ms, because its output still moves at 1.5 ms.
 
 ## Layout
