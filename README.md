@@ -148,6 +148,7 @@ You need ngspice, xschem, Magic, KLayout's Python module, the IHP SG13G2 PDK und
 | `make layouts` | draws the filter, bias bank and buffer in Magic from their scripts and extracts them |
 | `make layout-png` | plots the drawn cells into doc/img |
 | `make crossings` | the short benches and the chain at the crossing corners (doc/crossings.rst) |
+| `make phase` | the chain at tt with the tone late and early, and the window of tone delay inside the typical gain limits |
 | `make cpu-time` | CPU time of each whole-chain bench at tt |
 
 ## Files
