@@ -92,6 +92,27 @@ proc place {name cell x y} {
         [expr {$origin_x + $x2}] [expr {$origin_y + $y2}]]
 }
 
+# place single devices in a row from x, 0.8 um apart, and return their names
+# A device listed in made is that cell as it stands; the others are loose devices whose
+# gate leaves by the side given.
+proc plain_row {type side x y devices {made {}}} {
+    set names {}
+    foreach {name w l} $devices {
+        if {[dict exists $made $name]} {
+            set cell [dict get $made $name]
+            set half_width [expr {-[lindex $::bbox($cell) 0]}]
+        } else {
+            set cell [loose $type $w $l $side]
+            set half_width [expr {max(-[lindex $::bbox($cell) 0], [lindex $::pin_offset($cell,S) 0] + 0.75)}]
+        }
+        set x [expr {$x + $half_width}]
+        place $name $cell [expr {$x + [lindex $::pin_offset($cell,[lindex $::labels($cell) 0]) 0]}] $y
+        set x [expr {$x + $half_width + 0.8}]
+        lappend names $name
+    }
+    return $names
+}
+
 # assign a channel's tracks upwards from y
 proc channel {name y nets} {
     foreach net $nets {
@@ -369,24 +390,10 @@ set sink_ring [ring_around p 1.2 $sink_names bottom vss]
 # The reference diode, cascodes, switches and logic need no matching and sit in one row.
 puts "bias: NMOS row"
 set row_y 31.0
-set x [expr {[lindex $sink_ring 2] + 2.6}]
-set nmos_names {}
-foreach {name w l} {
+set nmos_names [plain_row sg13_lv_nmos up [expr {[lindex $sink_ring 2] + 2.6}] $row_y {
     MNRC 2 1  MNFC 2 1  MNFS 0.3 0.13  MNMC 2 1  MNMS 0.3 0.13  MNCC 1 1  MNCS 0.3 0.13
     MNP1 0.3 0.13  MNP2 0.6 0.13  MNP3 0.6 0.13  MNRG1 0.3 0.13  MNRG2 0.3 0.13
-} {
-    if {$name eq "MNRC"} {
-        set cell $reference
-        set half_width [expr {-[lindex $bbox($cell) 0]}]
-    } else {
-        set cell [loose sg13_lv_nmos $w $l up]
-        set half_width [expr {max(-[lindex $bbox($cell) 0], [lindex $pin_offset($cell,S) 0] + 0.75)}]
-    }
-    set x [expr {$x + $half_width}]
-    place $name $cell [expr {$x + [lindex $pin_offset($cell,[lindex $labels($cell) 0]) 0]}] $row_y
-    set x [expr {$x + $half_width + 0.8}]
-    lappend nmos_names $name
-}
+} [list MNRC $reference]]
 
 # wire the reference diode
 # Its drains are strapped in metal2 and go up to iref with the gate, and its sources go down to vgn.
@@ -433,20 +440,11 @@ set mirror_ring [ring_around n 1.2 $mirror_names middle vdd]
 # place the PMOS row
 puts "bias: PMOS row"
 set row_y 55.0
-set x [expr {[lindex $mirror_ring 2] + 2.6}]
-set pmos_names {}
-foreach {name w l} {
+set pmos_names [plain_row sg13_lv_pmos down [expr {[lindex $mirror_ring 2] + 2.6}] $row_y {
     MPMC 2.5 1.25  MPPREC 5 1.25  MPBAC 1 1.25  MPBBC 1 1.25  MPLAC 1 1  MPLBC 1 1  MPCB 0.4 10
     MPRS 0.5 0.13  MPD1 0.15 0.13  MPD2 0.15 0.13  MPD3 0.15 0.13  MPP1 0.6 0.13
     MPP2 1.2 0.13  MPP3 1.2 0.13  MPRG1 0.6 0.13  MPRG2 0.6 0.13
-} {
-    set cell [loose sg13_lv_pmos $w $l down]
-    set half_width [expr {max(-[lindex $bbox($cell) 0], [lindex $pin_offset($cell,S) 0] + 0.75)}]
-    set x [expr {$x + $half_width}]
-    place $name $cell [expr {$x + [lindex $pin_offset($cell,D) 0]}] $row_y
-    set x [expr {$x + $half_width + 0.8}]
-    lappend pmos_names $name
-}
+}]
 
 # wire the PMOS row
 # Nets of the filter array leave upwards to the top channel, the rest downwards.

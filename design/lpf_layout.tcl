@@ -71,6 +71,28 @@ proc netlabel {name layer x y} {
     label $name c $layer
 }
 
+# Place a reset switch and take its two channel terminals and its gate to their tracks
+# The generator draws a gate bar on both sides, and the unused one, alone under the
+# metal1 minimum area, is widened. Side is -1 when the used bar is above the device.
+proc reset_switch {name cell x y side left right gate} {
+    global track
+    place $name $cell $x $y
+    rect metal1 [expr {$x - 0.23}] [expr {$y + min($side * 0.39, $side * 0.69)}] \
+        [expr {$x + 0.23}] [expr {$y + max($side * 0.39, $side * 0.69)}]
+    foreach {sign net} [list -1 $left 1 $right] {
+        set xd [expr {$x + $sign * 0.44}]
+        set xt [expr {$x + $sign * 1.3}]
+        via 1 $xd $y
+        hwire metal2 $y $xd $xt
+        vwire metal2 $xt $y $track($net)
+        via 2 $xt $track($net)
+    }
+    set yg [expr {$y - $side * 0.54}]
+    via 1 $x $yg
+    vwire metal2 $x $yg $track($gate)
+    via 2 $x $track($gate)
+}
+
 # Start from an empty top cell on the 5 nm grid
 file delete -force lpf.mag
 load lpf
@@ -239,20 +261,7 @@ hwire metal3 $ytail 37.81 78.19
 rect metal1 39.0 123.05 40.7 123.31
 
 # Place the NMOS reset switch inside the input ring
-place MSN $switch_n 90.5 $yrow0
-# Widen the unused gate bar, which alone is under the metal1 minimum area
-rect metal1 90.27 [expr {$yrow0 - 0.69}] 90.73 [expr {$yrow0 - 0.39}]
-via 1 90.06 $yrow0
-hwire metal2 $yrow0 90.06 89.2
-vwire metal2 89.2 $yrow0 $track(out)
-via 2 89.2 $track(out)
-via 1 90.94 $yrow0
-hwire metal2 $yrow0 90.94 91.8
-vwire metal2 91.8 $yrow0 $track(vmid)
-via 2 91.8 $track(vmid)
-via 1 90.5 [expr {$yrow0 + 0.54}]
-vwire metal2 90.5 [expr {$yrow0 + 0.54}] $track(rst)
-via 2 90.5 $track(rst)
+reset_switch MSN $switch_n 90.5 $yrow0 -1 out vmid rst
 
 # Place the PMOS mirrors and dump diodes as unit fingers in one n-well
 puts "lpf: PMOS mirrors"
@@ -336,20 +345,7 @@ vwire metal2 [expr {$xo + 1.69}] $y5 $track(fb)
 via 2 [expr {$xo + 1.69}] $track(fb)
 
 # Place the PMOS reset switch in the same well
-place MSP $switch_p 106.5 $yp0
-# Widen the unused gate bar, as for MSN
-rect metal1 106.27 [expr {$yp0 + 0.39}] 106.73 [expr {$yp0 + 0.69}]
-via 1 106.06 $yp0
-hwire metal2 $yp0 106.06 105.2
-vwire metal2 105.2 $yp0 $track(vmid)
-via 2 105.2 $track(vmid)
-via 1 106.94 $yp0
-hwire metal2 $yp0 106.94 107.8
-vwire metal2 107.8 $yp0 $track(out)
-via 2 107.8 $track(out)
-via 1 106.5 [expr {$yp0 - 0.54}]
-vwire metal2 106.5 [expr {$yp0 - 0.54}] $track(rstb)
-via 2 106.5 $track(rstb)
+reset_switch MSP $switch_p 106.5 $yp0 1 vmid out rstb
 
 # Draw the channel tracks
 puts "lpf: channel and ports"
