@@ -4,11 +4,12 @@ vsup vdd 0 {vdd}
 vrange range 0 0
 viref_sup iref_sup 0 {vdd}
 iiref iref_sup iref 1u
+* pd drives every reset and the follower here; no re-centring
 xbias vdd 0 iref range pd vmid rst rstb ib_pre ib_lpfa ib_lpfb ib_bufa ib_bufb bias
 
 vtone tone_src 0 dc {vdd/2} ac 1
 rtone tone_src in 10k
-xpre vdd 0 in p p vmid ib_pre rst rstb preamp
+xpre vdd 0 in p p vmid ib_pre rstb rst rstb rst rstb 0 vdd preamp
 vclk clk 0 {vdd}
 vclkb clkb 0 0
 xmix vdd 0 p clk clkb ha hb vmid rst rstb mixer

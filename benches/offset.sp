@@ -2,8 +2,9 @@ offset: lockin_core with no tone, high range, 1 ms after release
 
 .include lockin_tb.spice
 .include ../design/lockin_core.spice
+.include core_controls.spice
 
-xdut vdd 0 in clk clkb iref range pd outp outn lockin_core
+xdut vdd 0 in clk clkb iref range pd prst prstb fol folb hrst hrstb rcen rcenb outp outn lockin_core
 
 .param tone_pp=0 t_rel=20u t_clk=0 range_hi=1 t_pd2=1 t_pulse=100u
 

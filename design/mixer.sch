@@ -13,8 +13,8 @@ C {ipin.sym} -400 -120 0 0 {name=p5 lab=clkb}
 C {opin.sym} -400 -100 0 0 {name=p6 lab=ha}
 C {opin.sym} -400 -80 0 0 {name=p7 lab=hb}
 C {ipin.sym} -400 -60 0 0 {name=p8 lab=vmid}
-C {ipin.sym} -400 -40 0 0 {name=p9 lab=rst}
-C {ipin.sym} -400 -20 0 0 {name=p10 lab=rstb}
+C {ipin.sym} -400 -40 0 0 {name=p9 lab=hrst}
+C {ipin.sym} -400 -20 0 0 {name=p10 lab=hrstb}
 T {track switches} 0 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MNA l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l1 lab=p}
@@ -51,25 +51,25 @@ T {50 fF hold} 1060 280 0 0 0.2 0.2 {}
 T {reset to vmid} 1400 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 80 0 0 {name=MNRA l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 110 0 1 {name=l21 lab=vmid}
-C {lab_pin.sym} 1380 80 0 0 {name=l22 lab=rst}
+C {lab_pin.sym} 1380 80 0 0 {name=l22 lab=hrst}
 C {lab_pin.sym} 1420 50 0 1 {name=l23 lab=ha}
 C {lab_pin.sym} 1420 80 0 1 {name=l24 lab=vss}
 T {W/L 1, min width: open gate at a rail} 1460 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 80 0 0 {name=MPRA l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 50 0 1 {name=l25 lab=vmid}
-C {lab_pin.sym} 1780 80 0 0 {name=l26 lab=rstb}
+C {lab_pin.sym} 1780 80 0 0 {name=l26 lab=hrstb}
 C {lab_pin.sym} 1820 110 0 1 {name=l27 lab=ha}
 C {lab_pin.sym} 1820 80 0 1 {name=l28 lab=vdd}
 T {W/L 1, min width} 1860 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 280 0 0 {name=MNRB l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 310 0 1 {name=l29 lab=vmid}
-C {lab_pin.sym} 1380 280 0 0 {name=l30 lab=rst}
+C {lab_pin.sym} 1380 280 0 0 {name=l30 lab=hrst}
 C {lab_pin.sym} 1420 250 0 1 {name=l31 lab=hb}
 C {lab_pin.sym} 1420 280 0 1 {name=l32 lab=vss}
 T {W/L 1} 1460 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 280 0 0 {name=MPRB l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 250 0 1 {name=l33 lab=vmid}
-C {lab_pin.sym} 1780 280 0 0 {name=l34 lab=rstb}
+C {lab_pin.sym} 1780 280 0 0 {name=l34 lab=hrstb}
 C {lab_pin.sym} 1820 310 0 1 {name=l35 lab=hb}
 C {lab_pin.sym} 1820 280 0 1 {name=l36 lab=vdd}
 T {W/L 1} 1860 260 0 0 0.2 0.2 {}
@@ -86,14 +86,14 @@ C {lab_pin.sym} 380 600 0 0 {name=l42 lab=xb}
 C {lab_pin.sym} 420 630 0 1 {name=l43 lab=gab}
 C {lab_pin.sym} 420 600 0 1 {name=l44 lab=vdd}
 T {} 460 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNA1a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNA1a l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l45 lab=na}
 C {lab_pin.sym} -20 720 0 0 {name=l46 lab=clk}
 C {lab_pin.sym} 20 690 0 1 {name=l47 lab=gab}
 C {lab_pin.sym} 20 720 0 1 {name=l48 lab=vss}
 T {} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=MNA1b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 750 0 1 {name=l49 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=MNA1b l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 750 0 1 {name=l49 lab=na2}
 C {lab_pin.sym} 380 720 0 0 {name=l50 lab=xb}
 C {lab_pin.sym} 420 690 0 1 {name=l51 lab=na}
 C {lab_pin.sym} 420 720 0 1 {name=l52 lab=vss}
@@ -139,14 +139,14 @@ C {lab_pin.sym} 380 1000 0 0 {name=l76 lab=xa}
 C {lab_pin.sym} 420 1030 0 1 {name=l77 lab=gbb}
 C {lab_pin.sym} 420 1000 0 1 {name=l78 lab=vdd}
 T {} 460 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MNB1a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MNB1a l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1150 0 1 {name=l79 lab=nb}
 C {lab_pin.sym} -20 1120 0 0 {name=l80 lab=clkb}
 C {lab_pin.sym} 20 1090 0 1 {name=l81 lab=gbb}
 C {lab_pin.sym} 20 1120 0 1 {name=l82 lab=vss}
 T {} 60 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1120 0 0 {name=MNB1b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1150 0 1 {name=l83 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1120 0 0 {name=MNB1b l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1150 0 1 {name=l83 lab=nb2}
 C {lab_pin.sym} 380 1120 0 0 {name=l84 lab=xa}
 C {lab_pin.sym} 420 1090 0 1 {name=l85 lab=nb}
 C {lab_pin.sym} 420 1120 0 1 {name=l86 lab=vss}
@@ -207,3 +207,26 @@ C {lab_pin.sym} 1400 1530 0 1 {name=l120 lab=vss}
 C {capa.sym} 1600 1500 0 0 {name=Cw9 value=1f lvs_ignore=open}
 C {lab_pin.sym} 1600 1470 0 1 {name=l121 lab=xb}
 C {lab_pin.sym} 1600 1530 0 1 {name=l122 lab=vss}
+T {both switches open while the hold nodes are reset} 0 1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPA1c l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} -20 1400 0 0 {name=l201 lab=hrstb}
+C {lab_pin.sym} 20 1430 0 1 {name=l202 lab=gab}
+C {lab_pin.sym} 20 1400 0 1 {name=l203 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1520 0 0 {name=MNA1c l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1550 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} -20 1520 0 0 {name=l205 lab=hrstb}
+C {lab_pin.sym} 20 1490 0 1 {name=l206 lab=na2}
+C {lab_pin.sym} 20 1520 0 1 {name=l207 lab=vss}
+T {third input of the phase A NAND; stack widened to 0.45 to keep the opening edge} 60 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPB1c l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 1 {name=l208 lab=vdd}
+C {lab_pin.sym} 380 1400 0 0 {name=l209 lab=hrstb}
+C {lab_pin.sym} 420 1430 0 1 {name=l210 lab=gbb}
+C {lab_pin.sym} 420 1400 0 1 {name=l211 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1520 0 0 {name=MNB1c l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1550 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 380 1520 0 0 {name=l213 lab=hrstb}
+C {lab_pin.sym} 420 1490 0 1 {name=l214 lab=nb2}
+C {lab_pin.sym} 420 1520 0 1 {name=l215 lab=vss}
+T {third input of the phase B NAND} 460 1500 0 0 0.2 0.2 {}

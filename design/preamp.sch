@@ -12,9 +12,14 @@ C {opin.sym} -400 -740 0 0 {name=p103 lab=out}
 C {ipin.sym} -400 -720 0 0 {name=p104 lab=fb}
 C {ipin.sym} -400 -700 0 0 {name=p105 lab=vmid}
 C {ipin.sym} -400 -680 0 0 {name=p106 lab=ib}
-C {ipin.sym} -400 -660 0 0 {name=p107 lab=rst}
-C {ipin.sym} -400 -640 0 0 {name=p108 lab=rstb}
-T {bias} -400 -560 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -660 0 0 {name=p107 lab=pdb}
+C {ipin.sym} -400 -640 0 0 {name=p108 lab=prst}
+C {ipin.sym} -400 -620 0 0 {name=p109 lab=prstb}
+C {ipin.sym} -400 -600 0 0 {name=p110 lab=fol}
+C {ipin.sym} -400 -580 0 0 {name=p111 lab=folb}
+C {ipin.sym} -400 -560 0 0 {name=p112 lab=rcen}
+C {ipin.sym} -400 -540 0 0 {name=p113 lab=rcenb}
+T {bias} -400 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=MB1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 1 {name=p1 lab=ib}
 C {lab_pin.sym} -220 -200 0 0 {name=p2 lab=ib}
@@ -179,10 +184,10 @@ T {64 units: gate follows fb} -740 540 0 0 0.2 0.2 {}
 T {power-down tie} -1200 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1100 200 0 0 {name=MD1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1080 170 0 1 {name=p105 lab=vdd}
-C {lab_pin.sym} -1120 200 0 0 {name=p106 lab=rstb}
+C {lab_pin.sym} -1120 200 0 0 {name=p106 lab=pdb}
 C {lab_pin.sym} -1080 230 0 1 {name=p107 lab=pbias}
 C {lab_pin.sym} -1080 200 0 1 {name=p108 lab=vdd}
-T {pbias to vdd in reset: .op converges at pd} -1040 190 0 0 0.2 0.2 {}
+T {pbias to vdd in power-down} -1040 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -500 0 0 {name=MRN1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -530 0 1 {name=p109 lab=mrn1}
 C {lab_pin.sym} 1580 -500 0 0 {name=p110 lab=gmid}
@@ -311,37 +316,37 @@ T {2.4 pF, over 2 pF at cap_wcs} 2140 1290 0 0 0.2 0.2 {}
 T {reset} 2600 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -800 0 0 {name=MS1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -830 0 1 {name=p191 lab=inn}
-C {lab_pin.sym} 2580 -800 0 0 {name=p192 lab=rst}
+C {lab_pin.sym} 2580 -800 0 0 {name=p192 lab=prst}
 C {lab_pin.sym} 2620 -770 0 1 {name=p193 lab=vmid}
 C {lab_pin.sym} 2620 -800 0 1 {name=p194 lab=vss}
 T {W/L 1: off gate at a rail} 2660 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -670 0 0 {name=MS2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -700 0 1 {name=p195 lab=vmid}
-C {lab_pin.sym} 2580 -670 0 0 {name=p196 lab=rstb}
+C {lab_pin.sym} 2580 -670 0 0 {name=p196 lab=prstb}
 C {lab_pin.sym} 2620 -640 0 1 {name=p197 lab=inn}
 C {lab_pin.sym} 2620 -670 0 1 {name=p198 lab=vdd}
 T {W/L 1: off gate at a rail} 2660 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -500 0 0 {name=MS3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -530 0 1 {name=p199 lab=inp}
-C {lab_pin.sym} 2580 -500 0 0 {name=p200 lab=rst}
+C {lab_pin.sym} 2580 -500 0 0 {name=p200 lab=fol}
 C {lab_pin.sym} 2620 -470 0 1 {name=p201 lab=vmid}
 C {lab_pin.sym} 2620 -500 0 1 {name=p202 lab=vss}
 T {W/L 1: off gate at a rail} 2660 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -370 0 0 {name=MS4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -400 0 1 {name=p203 lab=vmid}
-C {lab_pin.sym} 2580 -370 0 0 {name=p204 lab=rstb}
+C {lab_pin.sym} 2580 -370 0 0 {name=p204 lab=folb}
 C {lab_pin.sym} 2620 -340 0 1 {name=p205 lab=inp}
 C {lab_pin.sym} 2620 -370 0 1 {name=p206 lab=vdd}
 T {W/L 1: off gate at a rail} 2660 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -200 0 0 {name=MS5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -230 0 1 {name=p207 lab=out}
-C {lab_pin.sym} 2580 -200 0 0 {name=p208 lab=rst}
+C {lab_pin.sym} 2580 -200 0 0 {name=p208 lab=prst}
 C {lab_pin.sym} 2620 -170 0 1 {name=p209 lab=vmid}
 C {lab_pin.sym} 2620 -200 0 1 {name=p210 lab=vss}
 T {W/L 1: off gate at a rail} 2660 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -70 0 0 {name=MS6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -100 0 1 {name=p211 lab=vmid}
-C {lab_pin.sym} 2580 -70 0 0 {name=p212 lab=rstb}
+C {lab_pin.sym} 2580 -70 0 0 {name=p212 lab=prstb}
 C {lab_pin.sym} 2620 -40 0 1 {name=p213 lab=out}
 C {lab_pin.sym} 2620 -70 0 1 {name=p214 lab=vdd}
 T {W/L 1: off gate at a rail} 2660 -80 0 0 0.2 0.2 {}
@@ -394,3 +399,40 @@ C {capa.sym} 3100 300 0 0 {name=CW12 value=3f lvs_ignore=open}
 C {lab_pin.sym} 3100 270 0 1 {name=p237 lab=gmid}
 C {lab_pin.sym} 3100 330 0 1 {name=p238 lab=vss}
 T {route to three stacks} 3140 290 0 0 0.2 0.2 {}
+T {follower: out to inn} 2600 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=MS7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 170 0 1 {name=p300 lab=out}
+C {lab_pin.sym} 2580 200 0 0 {name=p301 lab=fol}
+C {lab_pin.sym} 2620 230 0 1 {name=p302 lab=inn}
+C {lab_pin.sym} 2620 200 0 1 {name=p303 lab=vss}
+T {same size as the resets} 2660 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 330 0 0 {name=MS8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 300 0 1 {name=p304 lab=inn}
+C {lab_pin.sym} 2580 330 0 0 {name=p305 lab=folb}
+C {lab_pin.sym} 2620 360 0 1 {name=p306 lab=out}
+C {lab_pin.sym} 2620 330 0 1 {name=p307 lab=vdd}
+T {same size as the resets} 2660 320 0 0 0.2 0.2 {}
+T {re-centring} -1100 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 450 0 0 {name=MRC1 l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1080 420 0 1 {name=p308 lab=rc1}
+C {lab_pin.sym} -1120 450 0 0 {name=p309 lab=gmid}
+C {lab_pin.sym} -1080 480 0 1 {name=p310 lab=inn}
+C {lab_pin.sym} -1080 450 0 1 {name=p311 lab=inn}
+T {W/L 0.2: 50 PR stack units, corner about 10 kHz} -1040 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 600 0 0 {name=MS9 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 570 0 1 {name=p312 lab=rc1}
+C {lab_pin.sym} -1120 600 0 0 {name=p313 lab=rcen}
+C {lab_pin.sym} -1080 630 0 1 {name=p314 lab=rc2}
+C {lab_pin.sym} -1080 600 0 1 {name=p315 lab=vss}
+T {switch between the halves: its charge bleeds through them} -1040 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 600 0 0 {name=MS10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1380 570 0 1 {name=p316 lab=rc2}
+C {lab_pin.sym} -1420 600 0 0 {name=p317 lab=rcenb}
+C {lab_pin.sym} -1380 630 0 1 {name=p318 lab=rc1}
+C {lab_pin.sym} -1380 600 0 1 {name=p319 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 750 0 0 {name=MRC2 l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1080 720 0 1 {name=p320 lab=fb}
+C {lab_pin.sym} -1120 750 0 0 {name=p321 lab=gfb}
+C {lab_pin.sym} -1080 780 0 1 {name=p322 lab=rc2}
+C {lab_pin.sym} -1080 750 0 1 {name=p323 lab=fb}
+T {mirror image of MRC1: odd, so no rectified offset} -1040 740 0 0 0.2 0.2 {}

@@ -1,0 +1,29 @@
+* lockin_core control lines from pd
+* These sources stand in for the settle controller in decks that simulate lockin_core
+* alone. They follow its sequence from the pd release at t_rel (and again after the
+* pd pulse at t_pd2): two clock cycles of synchroniser, four of follower with the hold
+* nodes reset, eight of re-centring. Each edge is 5 ns through 1 kOhm, as pd's.
+.param t_prst=20u t_fol=60u t_rcen=140u
+
+vprst prst_src 0 pwl(0 {vdd} {t_rel + t_prst} {vdd} {t_rel + t_prst + 5n} 0 {t_pd2} 0 {t_pd2 + 5n} {vdd}
++ {t_pd2 + t_pulse + t_prst} {vdd} {t_pd2 + t_pulse + t_prst + 5n} 0)
+vprstb prstb_src 0 pwl(0 0 {t_rel + t_prst} 0 {t_rel + t_prst + 5n} {vdd} {t_pd2} {vdd} {t_pd2 + 5n} 0
++ {t_pd2 + t_pulse + t_prst} 0 {t_pd2 + t_pulse + t_prst + 5n} {vdd})
+vfol fol_src 0 pwl(0 {vdd} {t_rel + t_fol} {vdd} {t_rel + t_fol + 5n} 0 {t_pd2} 0 {t_pd2 + 5n} {vdd}
++ {t_pd2 + t_pulse + t_fol} {vdd} {t_pd2 + t_pulse + t_fol + 5n} 0)
+vfolb folb_src 0 pwl(0 0 {t_rel + t_fol} 0 {t_rel + t_fol + 5n} {vdd} {t_pd2} {vdd} {t_pd2 + 5n} 0
++ {t_pd2 + t_pulse + t_fol} 0 {t_pd2 + t_pulse + t_fol + 5n} {vdd})
+vrcen rcen_src 0 pwl(0 0 {t_rel + t_fol} 0 {t_rel + t_fol + 5n} {vdd} {t_rel + t_rcen} {vdd} {t_rel + t_rcen + 5n} 0
++ {t_pd2} 0 {t_pd2 + t_pulse + t_fol} 0 {t_pd2 + t_pulse + t_fol + 5n} {vdd}
++ {t_pd2 + t_pulse + t_rcen} {vdd} {t_pd2 + t_pulse + t_rcen + 5n} 0)
+rprst prst_src prst 1k
+rprstb prstb_src prstb 1k
+rfol fol_src fol 1k
+rfolb folb_src folb 1k
+rrcen rcen_src rcen 1k
+ercenb rcenb_src 0 vol = '{vdd} - v(rcen_src)'
+rrcenb rcenb_src rcenb 1k
+
+* the hold reset follows the follower
+rhrst fol_src hrst 1k
+rhrstb folb_src hrstb 1k
