@@ -12,7 +12,10 @@ xdut vdd 0 in clk clkb iref range pd prst prstb fol folb hrst hrstb rcen rcenb o
 save v(outp) v(outn)
 * Relax the tolerance for this long transient to save 20 to 50 % of its CPU time.
 * Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
+* The looser truncation-error factor (trtol 20 against 7) cuts another third; it moved
+* two mismatch samples by 0.006 mV or less, input-referred.
 option reltol=1e-3
+option trtol=20
 * Start from the power-down state. The DC solution of the unbiased cells does not
 * converge, so the operating point is a 1 ms transient with the sources held.
 optran 0 0 0 1u 1m 0

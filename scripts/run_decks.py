@@ -46,7 +46,7 @@ def figures(log):
 
 INCLUDE = re.compile(r'^(\s*\.include\s+)"?([^"\s]+)"?\s*$', re.IGNORECASE)
 HELD = re.compile(r"^\.ic\s+(v\([^()\s]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
-RELAXED = re.compile(r"^\s*option\s+reltol\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+RELAXED = re.compile(r"^\s*option\s+(reltol|trtol)\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
 OPTRAN = re.compile(r"^\s*optran\b", re.IGNORECASE | re.MULTILINE)
 STEP_COLLAPSE = re.compile(r"Timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 

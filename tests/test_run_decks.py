@@ -142,6 +142,14 @@ def test_strict_deck_drops_only_the_relaxed_tolerance():
     assert strict.replace("* relaxed tolerance removed for the rerun\n", "option reltol=1e-3\n") == RELAXED_DECK
 
 
+def test_strict_deck_drops_the_relaxed_truncation_error_too():
+    deck = RELAXED_DECK.replace("option reltol=1e-3\n", "option reltol=1e-3\noption trtol=20\n")
+    strict = run_decks.strict(deck)
+    assert "reltol" not in strict and "trtol" not in strict
+    assert strict.count("* relaxed tolerance removed for the rerun") == 2
+    assert "tran 10n 1m 0 200n" in strict
+
+
 def fake_ngspice(logs):
     """A stand-in for simulate that writes each given log in turn."""
     decks = []
