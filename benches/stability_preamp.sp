@@ -28,6 +28,8 @@ meas ac preamp_phase find tph when tdb=0 fall=last
 meas ac preamp_loop_gain_db max tdb from=100 to=1e5
 let preamp_pm_deg = 180 + preamp_phase
 print preamp_pm_deg
+let preamp_tau_us = 1e6 / (2 * pi * preamp_ugf_hz)
+print preamp_tau_us
 
 * smallest VDS margin of the OTA at the held operating point
 * The margin is taken against the model's own saturation voltage, because the fold
