@@ -103,3 +103,44 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# Settle controller
+CTRL_RESULTS := build/flow/results/ihp-sg13g2/settle_ctrl/base
+CTRL_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CTRL_MODELS := $(CTRL_CELLS)/verilog/sg13g2_udp.v $(CTRL_CELLS)/verilog/sg13g2_stdcell.v
+CTRL_FLOW_FILES := rtl/settle_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+
+.PHONY: ctrl ctrl-cosim
+
+# flow, gate-level testbench and the d_cosim views of the controller
+ctrl: build/ctrl/settle_ctrl.vvp build/ctrl/settle_ctrl_drivers.spice build/ctrl/gate_tb.pass
+
+# place and route afresh whenever a source changes
+$(CTRL_RESULTS)/6_final.v: $(CTRL_FLOW_FILES)
+	rm -rf build/flow
+	$(PYTHON) flow/run_flow.py build/flow
+
+# the testbench on the routed netlist, zero delay
+build/ctrl/gate_tb.pass: $(CTRL_RESULTS)/6_final.v tb/settle_ctrl_tb.sv scripts/logic_tb.py
+	@mkdir -p build/ctrl/gate_tb
+	SIGNOFF_DIR=build/ctrl/gate_tb $(PYTHON) scripts/logic_tb.py --check --netlist $< > build/ctrl/gate_tb/run.log \
+	  || { tail -n 5 build/ctrl/gate_tb/run.log; exit 1; }
+	@grep -E "^(failures|unknown_outputs) =" build/ctrl/gate_tb/run.log
+	@touch $@
+
+# output drivers split off as transistors, the rest as gates
+build/ctrl/settle_ctrl_logic.v build/ctrl/settle_ctrl_drivers.spice &: $(CTRL_RESULTS)/6_final.v scripts/split_drivers.py
+	$(PYTHON) scripts/split_drivers.py $< $(CTRL_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  $(CTRL_CELLS)/spice/sg13g2_stdcell.spice build/ctrl/settle_ctrl_logic.v build/ctrl/settle_ctrl_drivers.spice
+
+# Icarus image for d_cosim
+# The timescale file goes first. Without it the logic never advances in d_cosim.
+build/ctrl/settle_ctrl.vvp: build/ctrl/settle_ctrl_logic.v
+	rm -f $@
+	echo '`timescale 1ns/1ps' > build/ctrl/timescale.v
+	iverilog -o $@ -s settle_ctrl_logic build/ctrl/timescale.v $< $(CTRL_MODELS) 2> build/ctrl/iverilog.log \
+	  || { cat build/ctrl/iverilog.log; exit 1; }
+
+# the controller alone in d_cosim at tt, its CPU time printed
+ctrl-cosim: ctrl netlists layouts
+	/usr/bin/time -f "ctrl_cosim: %U s user, %S s sys, %e s wall" signoff sim signoff/lockin.toml ctrl_cosim --corner tt

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Settle controller testbench in Icarus."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -52,21 +53,27 @@ def run(command, folder, what):
     return done.stdout + done.stderr
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the settle controller testbench in Icarus.")
+    parser.add_argument("--netlist", help="a gate netlist of settle_ctrl to run in place of the RTL")
+    parser.add_argument("--check", action="store_true", help="exit non-zero on any failure or unknown output")
+    args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     except KeyError:
         print("logic_tb: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     root = Path.cwd()
     try:
         sources = [str(root / source) for source in SOURCES]
+        if args.netlist:
+            sources[1] = str(Path(args.netlist).resolve())
         for source in sources:
             if not Path(source).is_file():
                 raise BenchError(f"{source}: missing")
         models = cell_models(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-        # Compile the testbench, the RTL and the cell models
+        # Compile the testbench, the design and the cell models
         image = folder / f"{TOP}.vvp"
         run(["iverilog", "-g2012", "-o", str(image), "-s", TOP, *sources, *models], folder, "compile")
 
@@ -76,7 +83,9 @@ def main():
         print(log, end="", flush=True)
         if "$finish called" not in log:
             raise BenchError("simulate: the testbench did not reach its end")
-        figures(log)
+        counts = figures(log)
+        if args.check and any(counts.values()):
+            raise BenchError(", ".join(f"{name} = {count}" for name, count in counts.items()))
     except BenchError as problem:
         print(f"logic_tb: {problem}", file=sys.stderr)
         return 1

@@ -33,7 +33,7 @@ def test_missing_or_garbled_counts_fail(log):
 
 def test_environment_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert logic_tb.main() == 2
+    assert logic_tb.main([]) == 2
 
 
 def test_missing_cell_models_fail(tmp_path):
@@ -44,5 +44,11 @@ def test_missing_cell_models_fail(tmp_path):
 def test_missing_source_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.chdir(tmp_path)
-    assert logic_tb.main() == 1
+    assert logic_tb.main([]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic_tb.main(["--netlist", str(tmp_path / "absent.v")]) == 1
+    assert "absent.v: missing" in capsys.readouterr().err
