@@ -176,6 +176,8 @@ module settle_ctrl_tb;
     endfunction
 
     // Pulse pd, keeping both edges clear of the rising clock edges
+    // An edge of pd within 100 ns of a rising clock edge is left out, because the
+    // model cannot tell which of the two edges the synchroniser takes.
     task automatic pulse_pd(input longint width_ps);
         longint now_ps;
         now_ps = longint'($realtime * 1000.0);
@@ -246,7 +248,7 @@ module settle_ctrl_tb;
             endcase
             while (cycles < target) @(negedge clk);
 
-            // Start anywhere in the cycle but at a rising edge
+            // Start anywhere in the cycle away from a rising edge
             start_ps = draw(9_800_000);
             if (near_edge(longint'($realtime * 1000.0) + start_ps)) start_ps += 2 * GuardPs;
             #(start_ps / 1000.0);
