@@ -3,15 +3,20 @@ chain_5mv: lockin at 5 mV in phase, high range, with the hold-node range
 .include lockin_tb.spice
 .include ../design/lockin.spice
 
-xdut vdd 0 in clk clkb iref range pd outp outn lockin
+xdut vdd 0 in clk clkb iref range pd outp outn ready lockin
+cready ready 0 50f
 
 .param tone_pp=5m t_rel=20u t_clk=0 range_hi=1 t_pd2=1 t_pulse=100u
+.param pd_start=0
 
 .control
 save v(outp) v(outn) v(xdut.xcore.ha) v(xdut.xcore.hb) v(xdut.xcore.vmid)
 * Relax the tolerance for this long transient to save 20 to 50 % of its CPU time.
 * Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
 option reltol=1e-3
+* Keep the usual truncation-error factor, which ngspice would lower to 1 for the
+* controller's XSPICE devices.
+set xtrtol=7
 
 * Start from the power-down state. The DC solution of the unbiased cells does not
 * converge, so the operating point is a 1 ms transient with the sources held.

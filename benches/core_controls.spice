@@ -1,9 +1,10 @@
 * lockin_core control lines from pd
 * These sources stand in for the settle controller in decks that simulate lockin_core
-* alone. They follow its sequence from the pd release at t_rel (and again after the
-* pd pulse at t_pd2): two clock cycles of synchroniser, four of follower with the hold
-* nodes reset, eight of re-centring. Each edge is 5 ns through 1 kOhm, as pd's.
-.param t_prst=20u t_fol=60u t_rcen=140u
+* alone. They follow its sequence after pd is released 5 us before t_rel (and again
+* after the pd pulse at t_pd2): the synchroniser's two clock edges, four cycles of
+* follower with the hold nodes reset, eight of re-centring. Each edge is 5 ns through
+* 1 kOhm, as pd's.
+.param t_prst=10u t_fol=50u t_rcen=130u
 
 vprst prst_src 0 pwl(0 {vdd} {t_rel + t_prst} {vdd} {t_rel + t_prst + 5n} 0 {t_pd2} 0 {t_pd2 + 5n} {vdd}
 + {t_pd2 + t_pulse + t_prst} {vdd} {t_pd2 + t_pulse + t_prst + 5n} 0)

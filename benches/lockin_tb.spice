@@ -12,7 +12,12 @@ riref iref_sup iref 100meg
 vtone_cm tone_cm 0 {0.6 - tone_pp/2}
 vtone_sq tone_sq tone_cm pulse(0 {tone_pp} {t_rel + t_tone} 10n 10n {5u - 10n} 10u)
 vtone_mid tone_src tone_sq pwl(0 {tone_pp/2} {t_rel + t_tone} {tone_pp/2} {t_rel + t_tone + 10n} 0)
-rtone tone_src in 10k
+* From t_pd2 the tone is held at mid-level, and once pd is released again after the
+* pulse it comes back in antiphase when tone_flip is 1.
+.param tone_flip=0
+btone tone_out tone_cm v = v(tone_src, tone_cm) + tone_flip * (time >= t_pd2 ? (time < t_pd2 + t_pulse ?
++ {tone_pp / 2} - v(tone_src, tone_cm) : {tone_pp} - 2 * v(tone_src, tone_cm)) : 0)
+rtone tone_out in 10k
 
 * complementary clocks through 1 kOhm, rising edges on multiples of 10 us plus t_clk
 vclk clk_src 0 pulse(0 {vdd} {t_clk} 5n 5n {5u - 5n} 10u)
@@ -20,10 +25,17 @@ vclkb clkb_src 0 pulse({vdd} 0 {t_clk} 5n 5n {5u - 5n} 10u)
 rclk clk_src clk 1k
 rclkb clkb_src clkb 1k
 
-* range and power-down through 1 kOhm, pd released at t_rel and pulsed again for t_pulse at t_pd2
-vrange range_src 0 {vdd * range_hi}
+* range and power-down through 1 kOhm, pd pulsed again for t_pulse at t_pd2
+* pd is released half a clock period before the tone starts, so that the release falls
+* between the settle controller's clock edges. range starts low and rises after the
+* operating point, so that no input of the controller's logic changes at time zero.
+vrange range_src 0 pwl(0 0 5n {vdd * range_hi})
 rrange range_src range 1k
-vpd pd_src 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel + 5n} 0 {t_pd2} 0 {t_pd2 + 5n} {vdd} {t_pd2 + t_pulse} {vdd} {t_pd2 + t_pulse + 5n} 0)
+* pd_start 0 holds pd low until 10 ns: the settle controller's logic takes a level
+* present at time zero as no event, so its reset must rise after the operating point.
+.param pd_start={vdd}
+vpd pd_src 0 pwl(0 {pd_start} 5n {pd_start} 10n {vdd} {t_rel - 5u} {vdd} {t_rel - 5u + 5n} 0 {t_pd2} 0
++ {t_pd2 + 5n} {vdd} {t_pd2 + t_pulse - 5u} {vdd} {t_pd2 + t_pulse - 5u + 5n} 0)
 rpd pd_src pd 1k
 
 * ADC sampling loads

@@ -1,9 +1,13 @@
-phase: lockin at 2 mV, high range, with the tone late or early against clk
+phase: lockin_core at 2 mV, high range, with the tone late or early against clk
 
 .include lockin_tb.spice
-.include ../design/lockin.spice
+.include ../design/lockin_core.spice
+.include core_controls.spice
 
-xdut vdd 0 in clk clkb iref range pd outp outn lockin
+* lockin_core with its control lines from sources: the tone is moved by alterparam and
+* reset, which the settle controller's logic in d_cosim cannot follow.
+
+xdut vdd 0 in clk clkb iref range pd prst prstb fol folb hrst hrstb rcen rcenb outp outn lockin_core
 
 .param tone_pp=2m t_rel=20u t_clk=0 range_hi=1 t_pd2=1 t_pulse=100u
 

@@ -2,7 +2,8 @@ wake: lockin from a supply ramp, pd released 200 us after it, 2 mV tone running
 
 .include ../design/lockin.spice
 
-xdut vdd 0 in clk clkb iref range pd outp outn lockin
+xdut vdd 0 in clk clkb iref range pd outp outn ready lockin
+cready ready 0 50f
 
 .param tone_pp=2m t_ramp=10u t_rel=210u
 
@@ -13,10 +14,12 @@ iiref iref_sup iref 1u
 riref iref_sup iref 100meg
 
 * tone and clocks running from the start, scaled with the ramping supply
-vtone_unit tone_unit 0 pulse(-0.5 0.5 0 10n 10n {5u - 10n} 10u)
+* Their edges sit 5 us off the multiples of 10 us, so that the pd release at t_rel falls
+* between the settle controller's clock edges.
+vtone_unit tone_unit 0 pulse(-0.5 0.5 5u 10n 10n {5u - 10n} 10u)
 btone tone_src 0 v = v(vdd) / {vdd} * (0.6 + {tone_pp} * v(tone_unit))
 rtone tone_src in 10k
-vclk_unit clk_unit 0 pulse(0 1 0 5n 5n {5u - 5n} 10u)
+vclk_unit clk_unit 0 pulse(0 1 5u 5n 5n {5u - 5n} 10u)
 bclk clk_src 0 v = v(vdd) * v(clk_unit)
 bclkb clkb_src 0 v = v(vdd) * (1 - v(clk_unit))
 rclk clk_src clk 1k
@@ -38,6 +41,9 @@ save v(outp) v(outn) v(xdut.xcore.p) v(xdut.xcore.vmid) v(xdut.xcore.xpre.inn) v
 * Relax the tolerance for this long transient to save 20 to 50 % of its CPU time.
 * Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
 option reltol=1e-3
+* Keep the usual truncation-error factor, which ngspice would lower to 1 for the
+* controller's XSPICE devices.
+set xtrtol=7
 * Start from the unpowered state as a 1 ms transient with the sources held.
 optran 0 0 0 1u 1m 0
 tran 10n 1.71m 0 200n

@@ -1,9 +1,35 @@
 * lockin
-* The settle controller and the ready output join this level later; until then
-* pd drives the resets and range drives the bias bank directly.
+* lockin_core with the settle controller. The controller's gates run in d_cosim (Icarus)
+* from the routed netlist, and the standard cells that drive the control lines run as
+* transistors, so every analog net is driven by a transistor.
 
 .include lockin_core.spice
+.include $ROOT/build/ctrl/settle_ctrl_drivers.spice
 
-.subckt lockin vdd vss in clk clkb iref range pd outp outn
-xcore vdd vss in clk clkb iref range pd outp outn lockin_core
+.subckt lockin vdd vss in clk clkb iref range pd outp outn ready
+xcore vdd vss in clk clkb iref bias_range pd prst prstb fol folb hrst hrstb rcen rcenb outp outn lockin_core
+
+* inputs to the logic at half the supply
+.model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
+aclk [clk pd range] [clk_d pd_d range_d] to_logic
+
+* gate netlist without its output buffers, ports in the compiled module's order
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/settle_ctrl.vvp"]
+actrl [clk_d pd_d range_d]
++ [bias_range_d fol_d folb_d hrst_d hrstb_d prst_d prstb_d rcen_d rcenb_d ready_d] ctrl_logic
+
+* Buffer inputs with the edges of a small cell's output. An unknown output, which the
+* gates give only before the first clock edge has applied pd, reads as 0: every reset
+* then closes through its PMOS half, as the asserted pd would close it.
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
+adrive [bias_range_d fol_d folb_d hrst_d hrstb_d prst_d prstb_d rcen_d rcenb_d ready_d]
++ [bias_range_a fol_a folb_a hrst_a hrstb_a prst_a prstb_a rcen_a rcenb_a ready_a] to_analog
+
+* output buffers as transistors
+xdrivers vdd vss bias_range_a fol_a folb_a hrst_a hrstb_a prst_a prstb_a rcen_a rcenb_a ready_a
++ bias_range fol folb hrst hrstb prst prstb rcen rcenb ready settle_ctrl_drivers
+
+* wire loads of the controller's own nets
+cw_bias_range bias_range vss 5f
+cw_ready ready vss 5f
 .ends lockin
