@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists layouts layout-png demo test pytest signoff pd-pulse chain-5mv clk-start phase crossings cpu-time clean
 
-all: netlists layouts
+all: netlists layouts ctrl
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
@@ -47,15 +47,15 @@ build/merged/%.spice: build/layout/%.mag build/netlist/lvs/%.spice
 	$(PYTHON) scripts/merge_extracted.py build/extracted/$*.spice $@
 
 # chain at tt, its figures printed
-demo: netlists layouts
+demo: netlists layouts ctrl
 	signoff sim signoff/lockin.toml chain --corner tt
 
 # 100 us power-down pulse during conversion, at tt
-pd-pulse: netlists layouts
+pd-pulse: netlists layouts ctrl
 	signoff sim signoff/lockin.toml pd_pulse --corner tt
 
 # 5 mV tone and the hold-node range, at every corner
-chain-5mv: netlists layouts
+chain-5mv: netlists layouts ctrl
 	signoff sim signoff/lockin.toml chain_5mv --corner tt,ss_cold,ff_hot
 
 # offset started with clk high against clk low, at tt
@@ -68,7 +68,7 @@ phase: netlists layouts
 
 # each block's short benches and the whole chain at the crossings
 CROSSINGS := ss_high_vdd,ff_low_vdd,ss_bcs,ff_wcs
-crossings: netlists layouts
+crossings: netlists layouts ctrl
 	signoff sim signoff/crossings/crossings.toml lpf_ac stability noise chain --corner $(CROSSINGS) --out build/crossings -j 4
 
 # layout plots of the drawn cells, from the GDS that the extraction writes
@@ -82,7 +82,7 @@ layout-png: layouts
 
 # CPU time of each whole-chain bench at tt, one ngspice thread each
 WHOLE_CHAIN := chain chain_5mv wake offset clk_start pd_pulse
-cpu-time: netlists layouts
+cpu-time: netlists layouts ctrl
 	@for bench in $(WHOLE_CHAIN); do \
 	  /usr/bin/time -f "$$bench: %U s user, %e s wall" signoff sim signoff/lockin.toml $$bench --corner tt >/dev/null || exit $$?; \
 	done
@@ -92,7 +92,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # every configuration, whole
-signoff: netlists layouts
+signoff: netlists layouts ctrl
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
