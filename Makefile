@@ -103,3 +103,46 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# Datasheet: the symbol's check and the curves' runs and plots. The runs go to
+# build/curves, each with a run.txt that names its commit and command for the captions.
+CURVES := build/curves
+RUN_COMMIT = $(shell git describe --always --dirty)
+
+.PHONY: symbol lpf-response amplitude wake-curve phase-curve curves
+
+# netlist the example around the lockin symbol and match its pins to the subcircuit
+symbol: build/netlist/lockin_example.spice
+	$(PYTHON) scripts/check_symbol.py build/netlist/lockin_example.spice design/lockin.spice
+
+build/netlist/lockin_example.spice: design/lockin_example.sch design/lockin.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# filter magnitude on both ranges at tt
+lpf-response: netlists layouts
+	signoff sim signoff/lockin.toml lpf_response --corner tt --out $(CURVES)/lpf_response
+	@echo "commit $(RUN_COMMIT), make lpf-response" > $(CURVES)/lpf_response/run.txt
+
+# gain against tone amplitude at tt, with its CPU time
+amplitude: netlists layouts
+	@mkdir -p $(CURVES)
+	/usr/bin/time -f "amplitude: %U s user, %e s wall" -o $(CURVES)/amplitude_time.txt \
+	  signoff sim signoff/lockin.toml amplitude --corner tt --out $(CURVES)/amplitude
+	@cat $(CURVES)/amplitude_time.txt
+	@echo "commit $(RUN_COMMIT), make amplitude" > $(CURVES)/amplitude/run.txt
+
+# a wake at tt, kept for its waveform
+wake-curve: netlists layouts
+	signoff sim signoff/lockin.toml wake --corner tt --out $(CURVES)/wake
+	@echo "commit $(RUN_COMMIT), make wake-curve" > $(CURVES)/wake/run.txt
+
+# gain against tone delay at tt, kept for the curves
+phase-curve: netlists layouts
+	signoff sim signoff/lockin.toml phase --corner tt --out $(CURVES)/phase
+	@echo "commit $(RUN_COMMIT), make phase-curve" > $(CURVES)/phase/run.txt
+
+# plots for the datasheet from the runs above and the model's records
+curves:
+	$(PYTHON) scripts/plot_curves.py --runs $(CURVES) --model build/model --out doc/img
