@@ -115,9 +115,10 @@ RUN_COMMIT = $(shell git describe --always --dirty)
 symbol: build/netlist/lockin_example.spice
 	$(PYTHON) scripts/check_symbol.py build/netlist/lockin_example.spice design/lockin.spice
 
+# xschem finds lockin.sym only from the folder it runs in, so it runs in design/
 build/netlist/lockin_example.spice: design/lockin_example.sch design/lockin.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
+	cd design && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) lockin_example.sch
 	@test -s $@
 
 # filter magnitude on both ranges at tt

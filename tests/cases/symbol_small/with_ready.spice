@@ -1,0 +1,5 @@
+* lockin
+.subckt lockin vdd vss in clk clkb iref range pd
++ outp outn ready
+xcore vdd vss in clk clkb iref range pd outp outn lockin_core
+.ends lockin
