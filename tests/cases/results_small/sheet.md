@@ -1,0 +1,9 @@
+# Datasheet
+
+Text before.
+
+<!-- results table: begin -->
+old table
+<!-- results table: end -->
+
+Text after.
