@@ -145,5 +145,7 @@ phase-curve: netlists layouts
 	@echo "commit $(RUN_COMMIT), make phase-curve" > $(CURVES)/phase/run.txt
 
 # plots for the datasheet from the runs above and the model's records
+# The model's records carry no run.txt, so the caption names the commit checked out now.
+MODEL_RUN ?= commit $(RUN_COMMIT), make model-records
 curves:
-	$(PYTHON) scripts/plot_curves.py --runs $(CURVES) --model build/model --out doc/img
+	$(PYTHON) scripts/plot_curves.py --runs $(CURVES) --model build/model --out doc/img --run "model=$(MODEL_RUN)"
