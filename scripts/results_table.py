@@ -231,6 +231,7 @@ def table(specs, corners, sources, runs):
         "A range is the least and greatest figure of the samples. The figure nearest to its limit is in bold.",
     ]
     if marked:
+        notes.append("")
         notes.append(f"{PARTLY_DRAWN} The bench of this figure simulates the drawn cells extracted and the others "
                      "from their schematics, so signoff labels it schematic.")
     return "\n".join(lines + notes)

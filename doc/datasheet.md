@@ -1,0 +1,181 @@
+# bucket-lockin datasheet
+
+bucket-lockin is a microwatt lock-in demodulator for the pilot tone of an optical
+modulator's bias loop, in IHP SG13G2. It takes the square dither tone from the
+monitor-photodiode TIA and gives a pseudo-differential DC error whose difference
+`outp - outn` is 40 times the tone's peak-to-peak amplitude. The sign follows the tone's
+phase: the output is positive when the tone is high while `clk` is high. A `range` pin
+selects an output bandwidth of about 40 Hz or about 750 Hz, and the conversion gain is
+the same on both.
+
+The tone is AC-coupled into a capacitive-feedback preamplifier with a gain of about 42.
+An NRZ passive mixer tracks the preamplifier onto one hold node while `clk` is high and
+onto the other while it is low. Each hold node feeds a first-order gm-C filter with a
+20 pF capacitor, whose subthreshold OTA divides its signal current by 20, so the corner
+is set by a tail current of a few nA. Two unity-gain buffers drive the ADC. A settle
+controller, clocked by `clk`, sequences the wake from power-down and raises `ready`.
+
+## Ports
+
+The cell is `lockin` (design/lockin.spice), with its pins in this order.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | one supply, no second domain |
+| in | input | 0.6 V common mode, up to 5 mV pp, 10 kOhm source | dither tone from the monitor TIA, AC-coupled inside |
+| clk, clkb | input | CMOS, 100 kHz | complementary clock, `clk` high while the tone is high |
+| iref | input | 1 uA sunk into a diode to vss | reference for every bias current |
+| range | input | CMOS | 1 selects the high range (750 Hz), 0 the low range (40 Hz) |
+| pd | input | CMOS | 1 powers down every bias but the vmid divider (0.2 uA) and holds the signal nodes at vmid |
+| outp, outn | output | vmid +/- 0.1 V | pseudo-differential DC pair, 1 pF sampling load each |
+| ready | output | CMOS | high once the outputs have settled after a wake |
+
+vmid is half the supply and is made inside from an unfiltered divider.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | 0 to 70 C |
+| tone | square, in phase with `clk`, 0.6 V common mode, up to 5 mV pp, through 10 kOhm |
+| clock | 100 kHz, `clk` and `clkb` complementary |
+| reference | 1 uA into `iref` from its own supply |
+| load | 1 pF on each output |
+
+The figures below are simulated at three corners: tt (1.2 V, 27 C), ss_cold (ss devices
+and wcs passives at 1.08 V and 0 C) and ff_hot (ff devices and bcs passives at 1.32 V
+and 70 C). No trim is needed or provided.
+
+## Waking the IP
+
+Hold `pd` high while the supply comes up and for at least 200 us after it, so that the
+vmid divider can precharge the reset nodes. While `pd` is high the bias bank is off, the
+preamplifier's inputs and output, the hold nodes and the filter outputs are held at
+vmid, and `ready` is low.
+
+When you release `pd`, the controller passes the release through a two-flop
+synchroniser on `clk`, so the sequence starts two to three clock cycles later. It then
+keeps the preamplifier as a follower for 4 cycles so that its offset is stored instead
+of amplified, re-centres it for 8 cycles, and runs the filters on the high range until
+256 cycles (2.56 ms) after the synchronised release, whatever `range` is. `ready` then
+rises, and the outputs carry the settled conversion. The clock must run throughout the
+wake, because the controller counts its edges. Once `ready` is high the controller
+gates its own clock, so no logic switches while the chain demodulates.
+
+Raising `pd` again at any time clears `ready` at once and restarts the sequence at the
+next release.
+
+## Switching the range
+
+You can change `range` at any time, and no hold is needed. The filter state is
+continuous and the filter's DC gain is equal on both ranges, so the output does not
+step. After a change of tone on the low range the output settles with the filter's
+time constant of about 3.7 ms, and a large step is further limited by the filter's
+slew rate. To follow a fast change, switch to the high range first.
+
+## Tone timing
+
+Each path samples its level at the `clk` edge where the tone switches, so the
+conversion gain depends on when the tone arrives. At tt the gain stays within its
+typical limits of 37 to 43 for a tone from 71.4 ns before to 443.4 ns after the `clk`
+edge. A tone that lags loses about 2 % of gain per 100 ns, while a tone that leads is
+sampled after its own edge and loses gain steeply. Keep the tone's delay after `clk`
+inside that window. The window was measured by `make phase` at tt on commit 8522175,
+with the filter, the bias bank and the buffers extracted and the preamplifier and the
+mixer as schematics.
+
+## Results
+
+Every figure is labelled with what was simulated. "extracted" figures simulate the
+drawn filter, bias bank and buffers from their extracted layouts. The preamplifier and
+the mixer are not drawn yet, so a bench that contains them simulates them from their
+schematics with estimated wire loads. Figures of the model come from the Python model
+of errors and noise.
+
+<!-- results table: begin -->
+This table is generated by `scripts/results_table.py`. Edit the script or rerun it, never the table.
+
+| figure | limit | where | schematic | extracted | model |
+|---|---|---|---|---|---|
+| conversion gain, 2 mV, high range, at tt, V/V | 37 to 43 | tt | none | **40.15**† | pending |
+| conversion gain, 2 mV, high range, V/V | 34 to 46 | tt / ss_cold / ff_hot | none | 40.15 / **40.39** / 39.85† | pending |
+| gain with the tone in antiphase, at tt, V/V | -43 to -37 | tt | none | **-40.15**† | pending |
+| gain with the tone in antiphase, V/V | -46 to -34 | tt / ss_cold / ff_hot | none | -40.15 / **-40.39** / -39.85† | pending |
+| low-range bandwidth, Hz | 25 to 60 | tt / ss_cold / ff_hot | 43.29 / 41.86 / **43.44** | 43.13 / **41.72** / 43.2 | pending |
+| high-range bandwidth, Hz | 500 to 1100 | tt / ss_cold / ff_hot | 734.9 / **704.9** / 740 | 731.8 / **702.2** / 736.7 | pending |
+| bandwidth ratio, high over low | 15 to 24 | tt / ss_cold / ff_hot | 16.97 / **16.84** / 17.03 | 16.97 / **16.83** / 17.05 | pending |
+| bandwidth ratio, mismatch samples | 15 to 24 | tt, 30 samples | **16.53** to 17.53 | **16.51** to 17.59 | pending |
+| filter DC gain, low over high range | 0.98 to 1.02 | tt / ss_cold / ff_hot | 0.99989 / 1.0003 / **0.99571** | 0.99999 / 1.0003 / **0.99692** | pending |
+| input noise, low range, estimate from .noise with fold-over, uV rms | at most 5 | tt / ss_cold / ff_hot | 2.375 / 2.296 / **2.511** | 2.364 / 2.287 / **2.497**† | pending |
+| input noise, stretch goal, uV rms | at most 2.5 (stretch) | tt / ss_cold / ff_hot | 2.375 / 2.296 / **2.511** | 2.364 / 2.287 / **2.497**† | pending |
+| input offset, mean -/+ 3 sigma, mV | -1 to 1 | tt 27 C / tt 70 C, 30 samples | none | **-0.5034** to 0.494 / -0.4919 to 0.483† | pending |
+| supply current, high range, at tt, uA | at most 12 | tt | none | **7.103**† | pending |
+| supply current, stretch goal, uA | at most 6 (stretch) | tt | none | **7.103**† | pending |
+| preamplifier settling error, % | at most 5 | tt / ss_cold / ff_hot | none | 0.3473 / 0.2632 / **0.388**† | pending |
+| preamplifier phase margin, deg | at least 60 | tt / ss_cold / ff_hot | 91.57 / 92.77 / **90.4** | 91.5 / 92.7 / **90.36**† | pending |
+| filter phase margin, deg | at least 60 | tt / ss_cold / ff_hot | 89.83 / 89.86 / **89.81** | 89.77 / 89.8 / **89.74**† | pending |
+| buffer phase margin, deg | at least 60 | tt / ss_cold / ff_hot | 71.74 / 72.29 / **71.43** | 71.41 / 71.95 / **71.06**† | pending |
+| gain 1.5 ms after a wake, V/V | 34 to 46 | tt / ss_cold / ff_hot | none | 40.2 / **40.52** / 39.84† | pending |
+| model against transistors, conversion gain, % | -5 to 5 | tt / ss_cold / ff_hot | none | none | pending |
+
+| label | run |
+|---|---|
+| schematic | commit 5671744, `signoff sim signoff/lockin.toml lpf_ac noise stability --schematic -j 1` |
+| extracted | commit 3179c30, `.ci/run` on a clean clone (`signoff run signoff/lockin.toml`) |
+| model | pending, no run yet |
+
+Each cell lists the figures of its label in the order of the places in the third column. A range is the least and greatest figure of the samples. The figure nearest to its limit is in bold.
+
+† The bench of this figure simulates the drawn cells extracted and the others from their schematics, so signoff labels it schematic.
+<!-- results table: end -->
+
+## Curves
+
+The curves come from `make curves`, which plots the runs of `make lpf-response`,
+`make amplitude`, `make phase-curve` and `make wake-curve` and the records of
+`make model-records`. Each plot names its run and label under its axes.
+
+![Filter response on both ranges](img/lpf_response.png)
+
+The filter's response on both ranges, from the drawn filter, bias bank and buffer
+input at tt.
+
+![Gain against tone amplitude](img/gain_amplitude.png)
+
+The conversion gain against the tone's amplitude on the high range, at tt.
+
+The following curves are pending. Each one is drawn by `make curves` once its run
+exists.
+
+| curve | run that will make it |
+|---|---|
+| gain against tone delay, model and transistors | `make model-records` and `make phase-curve` |
+| low-range step response | `make model-records` |
+| output noise spectrum and ten-second record | `make model-records` |
+| a wake, `outp - outn` and `ready` against time | `make wake-curve`, once the wake bench writes wake.csv |
+
+## Layout
+
+The filter, the bias bank and the buffer are drawn in Magic from the scripts beside
+their schematics. The plots come from `make layout-png`.
+
+![Filter layout](img/lpf_layout.png) ![Bias bank layout](img/bias_layout.png) ![Buffer layout](img/outbuf_layout.png)
+
+## Symbol
+
+design/lockin.sym is an xschem symbol of `lockin` with its pins in the order of the
+port table. Its netlist line is an X line that calls the SPICE subcircuit `lockin`, and
+xschem descends into no schematic for it, so you must include design/lockin.spice and
+the cells' netlists in your own deck. xschem finds the symbol when design/ is in its
+library path or is the folder it runs in. design/lockin_example.sch places it with a
+2 mV tone through 10 kOhm, the clocks, the reference and 1 pF loads. `make symbol`
+netlists the example and checks that the X line's pins match the `.subckt lockin`
+line.
+
+## Simulation cost
+
+The CPU time of every whole-chain bench is listed in the project's CPU time table
+(doc/cpu_time.rst). The runs behind the curves are not part of CI. `make amplitude`
+runs five transients of `lockin`, one for each tone amplitude, and `make lpf-response`
+takes a few seconds.
