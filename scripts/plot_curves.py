@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import math
 import re
 import sys
 from pathlib import Path
@@ -113,18 +112,6 @@ def delay_points(figures):
     return [np.array(column) for column in zip(*sorted(points))]
 
 
-def bandwidth(frequency, magnitude):
-    """-3 dB frequency against the lowest frequency's magnitude, interpolated on log axes."""
-    relative = magnitude / magnitude[0]
-    below = np.nonzero(relative < 1 / math.sqrt(2))[0]
-    if len(below) == 0 or below[0] == 0:
-        raise CurveError("the response does not fall through -3 dB")
-    index = below[0]
-    low, high = np.log10(relative[index - 1]), np.log10(relative[index])
-    share = (np.log10(1 / math.sqrt(2)) - low) / (high - low)
-    return 10 ** (np.log10(frequency[index - 1]) + share * np.log10(frequency[index] / frequency[index - 1]))
-
-
 def run_text(folder, given):
     """The commit and command behind a run: its run.txt, else the one given."""
     stamp = Path(folder) / "run.txt"
@@ -169,10 +156,13 @@ def plot_response(runs, model, out, given):
     folder = runs / "lpf_response"
     run = folder / "spec" / "lpf_response" / "tt"
     caption = f"extracted filter, bias bank and buffer at tt; {run_text(folder, given.get('lpf_response'))}"
+    figures = read_figures(run / "run.log")
     fig, (axis,) = figure()
     for name, colour in (("high", "C0"), ("low", "C1")):
         frequency, magnitude = read_wrdata(run / f"lpf_response_{name}.txt")
-        corner = bandwidth(frequency, magnitude)
+        if f"bw_{name}_hz" not in figures:
+            raise CurveError(f"{run / 'run.log'} has no bw_{name}_hz")
+        corner = figures[f"bw_{name}_hz"]
         axis.semilogx(frequency, 20 * np.log10(magnitude), color=colour,
                       label=f"{name} range, -3 dB at {corner:.4g} Hz")
     axis.set_xlabel("frequency (Hz)")

@@ -1,6 +1,5 @@
 """Tests of the curves' data readers and plots."""
 
-import math
 from pathlib import Path
 
 import numpy as np
@@ -35,18 +34,6 @@ def test_wrdata_gives_scale_and_vector():
 def test_a_missing_or_garbled_wrdata_fails(name):
     with pytest.raises(plot_curves.CurveError):
         plot_curves.read_wrdata(CASES / "bad" / name)
-
-
-@pytest.mark.parametrize("corner", [40.0, 750.0])
-def test_bandwidth_of_a_first_order_response(corner):
-    frequency = 10 ** np.arange(-1, 5.0001, 0.02)
-    magnitude = 0.5 / np.sqrt(1 + (frequency / corner) ** 2)
-    assert plot_curves.bandwidth(frequency, magnitude) == pytest.approx(corner, rel=0.005)
-
-
-def test_bandwidth_needs_a_fall():
-    with pytest.raises(plot_curves.CurveError):
-        plot_curves.bandwidth(np.array([1.0, 10.0, 100.0]), np.array([1.0, 0.99, 0.98]))
 
 
 def test_figures_are_the_plain_name_value_lines():
