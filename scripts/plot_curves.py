@@ -148,7 +148,7 @@ def save(fig, path, caption):
 
 def limit_lines(axis):
     low, high = TYPICAL_LIMITS
-    axis.axhline(low, color="0.5", linestyle="--", linewidth=0.8, label=f"limits at tt, {low:g} to {high:g}")
+    axis.axhline(low, color="0.5", linestyle="--", linewidth=0.8, label=f"limits at tt and 2 mV, {low:g} to {high:g}")
     axis.axhline(high, color="0.5", linestyle="--", linewidth=0.8)
 
 
@@ -175,7 +175,7 @@ def plot_response(runs, model, out, given):
 
 def plot_amplitude(runs, model, out, given):
     folder = runs / "amplitude"
-    caption = f"extracted core at tt; {run_text(folder, given.get('amplitude'))}"
+    caption = f"extracted filter, bias bank and buffers with schematic preamplifier and mixer, at tt; {run_text(folder, given.get('amplitude'))}"
     amplitude, gain = amplitude_points(read_figures(folder / "spec" / "amplitude" / "tt" / "run.log"))
     fig, (axis,) = figure()
     axis.plot(amplitude, gain, "o-", color="C0", label="conversion gain, high range")
@@ -243,7 +243,7 @@ def plot_noise_record(runs, model, out, given):
 def plot_wake(runs, model, out, given):
     folder = runs / "wake"
     time, vdiff, ready = read_columns(folder / "spec" / "wake" / "tt" / "wake.csv", ["t_s", "vdiff_v", "ready_v"])
-    caption = f"extracted core at tt; {run_text(folder, given.get('wake'))}"
+    caption = f"extracted filter, bias bank and buffers with schematic preamplifier and mixer, at tt; {run_text(folder, given.get('wake'))}"
     fig, (upper, lower) = figure(rows=2)
     upper.plot(time * 1e3, vdiff * 1e3, color="C0")
     upper.set_ylabel("outp - outn (mV)")

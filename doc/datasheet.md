@@ -72,7 +72,7 @@ You can change `range` at any time, and no hold is needed. The filter state is
 continuous and the filter's DC gain is equal on both ranges, so the output does not
 step. After a change of tone on the low range the output settles with the filter's
 time constant of about 3.7 ms, and a large step is further limited by the filter's
-slew rate. To follow a fast change, switch to the high range first.
+slew rate.
 
 ## Tone timing
 
@@ -143,7 +143,11 @@ input at tt.
 
 ![Gain against tone amplitude](img/gain_amplitude.png)
 
-The conversion gain against the tone's amplitude on the high range, at tt.
+The conversion gain against the tone's amplitude on the high range, at tt. It rises
+from 39.99 at 0.5 mV to 40.64 at 5 mV, so the output is linear in the tone to within
+1.6 % over the input range. These gains come from `make amplitude` on commit 2dd8392,
+with the filter, the bias bank and the buffers extracted and the preamplifier and the
+mixer as schematics. Its 2 mV run gives 40.15, as the `chain` bench does.
 
 The following curves are pending. Each one is drawn by `make curves` once its run
 exists.
@@ -175,7 +179,8 @@ line.
 
 ## Simulation cost
 
-The CPU time of every whole-chain bench is listed in the project's CPU time table
-(doc/cpu_time.rst). The runs behind the curves are not part of CI. `make amplitude`
-runs five transients of `lockin`, one for each tone amplitude, and `make lpf-response`
-takes a few seconds.
+The CPU time of every whole-chain bench is listed in the [CPU time](cpu_time.rst)
+table. The runs behind the curves are not part of CI. `make amplitude`
+runs five transients of `lockin`, one for each tone amplitude, and took 1041 s of CPU
+time at tt on commit 2dd8392, with other simulations sharing the machine.
+`make lpf-response` took 10 s.
