@@ -66,6 +66,11 @@ gates its own clock, so no logic switches while the chain demodulates.
 Raising `pd` again at any time clears `ready` at once and restarts the sequence at the
 next release.
 
+Note that the figures of this datasheet were simulated before the controller joined
+`lockin`. In those runs `pd` drove the resets directly and `range` drove the bias bank,
+so the wake row's gain 1.5 ms after the release does not include the follower and
+re-centring phases.
+
 ## Switching the range
 
 You can change `range` at any time, and no hold is needed. The filter state is
@@ -180,7 +185,8 @@ the cells' netlists in your own deck. xschem finds the symbol when design/ is in
 library path or is the folder it runs in. design/lockin_example.sch places it with a
 2 mV tone through 10 kOhm, the clocks, the reference and 1 pF loads. `make symbol`
 netlists the example and checks that the X line's pins match the `.subckt lockin`
-line.
+line. Until `ready` is added to the subcircuit in design/lockin.spice, the check fails
+and names that pin.
 
 ## Simulation cost
 
