@@ -126,11 +126,12 @@ lpf-response: netlists layouts
 	signoff sim signoff/lockin.toml lpf_response --corner tt --out $(CURVES)/lpf_response
 	@echo "commit $(RUN_COMMIT), make lpf-response" > $(CURVES)/lpf_response/run.txt
 
-# gain against tone amplitude at tt, with its CPU time
+# gain against tone amplitude at tt, one run for each amplitude, with the CPU time
+AMPLITUDES := 0.5m,1m,2m,3m,5m
 amplitude: netlists layouts
 	@mkdir -p $(CURVES)
 	/usr/bin/time -f "amplitude: %U s user, %e s wall" -o $(CURVES)/amplitude_time.txt \
-	  signoff sim signoff/lockin.toml amplitude --corner tt --out $(CURVES)/amplitude
+	  signoff sim signoff/lockin.toml amplitude --corner tt --at tone_pp=$(AMPLITUDES) -j 2 --out $(CURVES)/amplitude
 	@cat $(CURVES)/amplitude_time.txt
 	@echo "commit $(RUN_COMMIT), make amplitude" > $(CURVES)/amplitude/run.txt
 

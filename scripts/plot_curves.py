@@ -90,13 +90,20 @@ def read_figures(log):
     return figures
 
 
-def amplitude_points(figures):
-    """Tone amplitude in mV pp and gain, from gain_<uV>uv figures."""
-    points = sorted((int(match.group(1)) / 1000, value) for name, value in figures.items()
-                    if (match := re.fullmatch(r"gain_(\d+)uv", name)))
+def amplitude_points(folder):
+    """Tone amplitude in mV pp and gain, one point from each run folder of the amplitude bench."""
+    logs = sorted(Path(folder).glob("*/run.log"))
+    points = []
+    for log in logs:
+        figures = read_figures(log)
+        if "tone_mv" not in figures or "gain" not in figures:
+            raise CurveError(f"{log} has no tone_mv or no gain")
+        points.append((figures["tone_mv"], figures["gain"]))
     if len(points) < 2:
-        raise CurveError(f"fewer than two amplitudes among {sorted(figures)}")
-    return [np.array(column) for column in zip(*points)]
+        raise CurveError(f"{folder} holds fewer than two runs")
+    if len({amplitude for amplitude, _ in points}) != len(points):
+        raise CurveError(f"{folder} holds two runs at one amplitude")
+    return [np.array(column) for column in zip(*sorted(points))]
 
 
 def delay_points(figures):
@@ -176,7 +183,7 @@ def plot_response(runs, model, out, given):
 def plot_amplitude(runs, model, out, given):
     folder = runs / "amplitude"
     caption = f"extracted filter, bias bank and buffers with schematic preamplifier and mixer, at tt; {run_text(folder, given.get('amplitude'))}"
-    amplitude, gain = amplitude_points(read_figures(folder / "spec" / "amplitude" / "tt" / "run.log"))
+    amplitude, gain = amplitude_points(folder / "spec" / "amplitude")
     fig, (axis,) = figure()
     axis.plot(amplitude, gain, "o-", color="C0", label="conversion gain, high range")
     limit_lines(axis)

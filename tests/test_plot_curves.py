@@ -37,16 +37,20 @@ def test_a_missing_or_garbled_wrdata_fails(name):
 
 
 def test_figures_are_the_plain_name_value_lines():
-    figures = plot_curves.read_figures(RUNS / "amplitude/spec/amplitude/tt/run.log")
-    assert figures["gain_2000uv"] == pytest.approx(40.15)
-    assert "d_end" not in figures
+    figures = plot_curves.read_figures(RUNS / "amplitude/spec/amplitude/tt_tone_pp_2m/run.log")
+    assert figures == {"tone_mv": 2.0, "gain": pytest.approx(40.15)}
 
 
 def test_amplitudes_in_millivolts_in_order():
-    amplitude, gain = plot_curves.amplitude_points(
-        {"gain_5000uv": 40.64, "gain_500uv": 39.9, "gain_2000uv": 40.15, "window_end_ns": 443.0})
-    assert list(amplitude) == [0.5, 2.0, 5.0]
-    assert list(gain) == [39.9, 40.15, 40.64]
+    amplitude, gain = plot_curves.amplitude_points(RUNS / "amplitude/spec/amplitude")
+    assert list(amplitude) == [0.5, 1.0, 2.0, 3.0, 5.0]
+    assert list(gain) == pytest.approx([39.99, 40.02, 40.15, 40.32, 40.64])
+
+
+@pytest.mark.parametrize("folder", ["amplitude_one", "amplitude_withheld", "absent"])
+def test_too_few_or_withheld_amplitudes_fail(folder):
+    with pytest.raises(plot_curves.CurveError):
+        plot_curves.amplitude_points(CASES / "bad" / folder)
 
 
 def test_early_delays_are_negative():
@@ -60,9 +64,7 @@ def test_a_withheld_figure_fails():
         plot_curves.read_figures(CASES / "bad" / "withheld.log")
 
 
-def test_too_few_points_fail():
-    with pytest.raises(plot_curves.CurveError):
-        plot_curves.amplitude_points({"gain_500uv": 39.9})
+def test_too_few_delays_fail():
     with pytest.raises(plot_curves.CurveError):
         plot_curves.delay_points({"gain_early_100ns": 34.2, "gain": 40.0})
 
