@@ -30,7 +30,7 @@ The cell is `lockin` (design/lockin.spice), with its pins in this order.
 | outp, outn | output | vmid +/- 0.1 V | pseudo-differential DC pair, 1 pF sampling load each |
 | ready | output | CMOS | high once the outputs have settled after a wake |
 
-vmid is half the supply and is made inside from an unfiltered divider.
+The output common mode, vmid, is half the supply and comes from an unfiltered divider inside.
 
 ## Operating conditions
 
@@ -155,7 +155,7 @@ input at tt.
 
 The conversion gain against the tone's amplitude on the high range, at tt. It rises
 from 39.99 at 0.5 mV to 40.64 at 5 mV, so the output is linear in the tone to within
-1.6 % over the input range. These gains come from `make amplitude` on commit 2dd8392,
+1.6 % over the input range. These gains come from `make amplitude` on commit f5718c0,
 with the filter, the bias bank and the buffers extracted and the preamplifier and the
 mixer as schematics. Its 2 mV run gives 40.15, as the `chain` bench does.
 
@@ -192,6 +192,7 @@ and names that pin.
 
 The CPU time of every whole-chain bench is listed in the [CPU time](cpu_time.rst)
 table. The runs behind the curves are not part of CI. `make amplitude`
-runs five transients of `lockin`, one for each tone amplitude, and took 1041 s of CPU
-time at tt on commit 2dd8392, with other simulations sharing the machine.
+runs five transients of `lockin`, one for each tone amplitude and two at a time, and
+took 831 s of CPU time and 499 s of wall time at tt on commit f5718c0, with other
+simulations sharing the machine.
 `make lpf-response` took 10 s.
