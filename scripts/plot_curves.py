@@ -205,6 +205,14 @@ def plot_phase(runs, model, out, given):
     axis.plot(model_delay, model_gain, color="C0", label="model")
     axis.plot(delay, gain, "o", color="C1", label="extracted core")
     limit_lines(axis)
+
+    # show the span of the transistor points, where the model is compared
+    span = delay.max() - delay.min()
+    low, high = delay.min() - 0.2 * span, delay.max() + 0.2 * span
+    inside = (model_delay >= low) & (model_delay <= high)
+    shown = np.concatenate([model_gain[inside], gain, TYPICAL_LIMITS])
+    axis.set_xlim(low, high)
+    axis.set_ylim(shown.min() - 2, shown.max() + 2)
     axis.set_xlabel("tone delay after clk (ns), negative when the tone leads")
     axis.set_ylabel("conversion gain (V/V)")
     axis.grid(True, linewidth=0.3)
@@ -225,13 +233,19 @@ def plot_step(runs, model, out, given):
 
 def plot_noise_spectrum(runs, model, out, given):
     frequency, density = read_columns(model / "noise_spectrum.csv", ["f_hz", "psd_v2_per_hz"])
-    if np.any(density < 0) or np.any(frequency <= 0):
+    if np.any(density < 0) or np.any(frequency < 0):
         raise CurveError(f"{model / 'noise_spectrum.csv'} holds a negative density or frequency")
+
+    # drop the DC bin, which a log axis cannot show
+    shown = frequency > 0
+    if np.count_nonzero(shown) < 2:
+        raise CurveError(f"{model / 'noise_spectrum.csv'} holds fewer than two points above DC")
+    frequency, density = frequency[shown], density[shown]
     caption = f"model, low range; {run_text(model, given.get('model'))}"
     fig, (axis,) = figure()
-    axis.loglog(frequency, np.sqrt(density) * 1e9, color="C0")
+    axis.loglog(frequency, np.sqrt(density) * 1e6, color="C0")
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise of outp - outn (nV/rtHz)")
+    axis.set_ylabel("output noise of outp - outn (uV/rtHz)")
     axis.grid(True, which="both", linewidth=0.3)
     save(fig, out / "noise_spectrum.png", caption)
 
