@@ -94,3 +94,10 @@ def test_missing_data_fails_and_draws_nothing(tmp_path, capsys):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["wake.png"]
     error = capsys.readouterr().err
     assert "FAIL: step" in error and "FAIL: phase" in error and "2 curves not drawn" in error
+
+
+def test_a_negative_noise_density_fails(tmp_path, capsys):
+    assert plot_curves.main(["plot_curves.py", "--model", str(CASES / "bad" / "negative_noise"), "--out", str(tmp_path),
+                             "--run", "model=make model-records", "--only", "noise_spectrum"]) == 1
+    assert "negative density" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
