@@ -122,7 +122,7 @@ def slot_text(key):
 
 
 def margin(value, spec):
-    """Distance of a figure inside its limit; negative outside."""
+    """Distance of a figure inside its limit, negative outside it."""
     distances = []
     if "min" in spec:
         distances.append(value - spec["min"])
@@ -134,7 +134,7 @@ def margin(value, spec):
 
 
 def worst(values, spec):
-    """Index of the figure nearest to, or furthest beyond, the limit; the first of equals."""
+    """Index of the figure nearest to or furthest beyond the limit, the first of equal ones."""
     if not values:
         raise TableError(f"row {spec['name']}: no figure to pick from")
     margins = [margin(value, spec) for value in values]
