@@ -144,3 +144,50 @@ build/ctrl/settle_ctrl.vvp: build/ctrl/settle_ctrl_logic.v
 # the controller alone in d_cosim at tt, its CPU time printed
 ctrl-cosim: ctrl netlists layouts
 	/usr/bin/time -f "ctrl_cosim: %U s user, %S s sys, %e s wall" signoff sim signoff/lockin.toml ctrl_cosim --corner tt
+
+# Datasheet: the symbol's check and the curves' runs and plots. The runs go to
+# build/curves, each with a run.txt that names its commit and command for the captions.
+CURVES := build/curves
+RUN_COMMIT = $(shell git describe --always --dirty)
+
+.PHONY: symbol lpf-response amplitude wake-curve phase-curve curves
+
+# netlist the example around the lockin symbol and match its pins to the subcircuit
+symbol: build/netlist/lockin_example.spice
+	$(PYTHON) scripts/check_symbol.py build/netlist/lockin_example.spice design/lockin.spice
+
+# xschem finds lockin.sym only from the folder it runs in, so it runs in design/
+build/netlist/lockin_example.spice: design/lockin_example.sch design/lockin.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd design && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) lockin_example.sch
+	@test -s $@
+
+# filter magnitude on both ranges at tt
+lpf-response: netlists layouts
+	signoff sim signoff/lockin.toml lpf_response --corner tt --out $(CURVES)/lpf_response
+	@echo "commit $(RUN_COMMIT), make lpf-response" > $(CURVES)/lpf_response/run.txt
+
+# gain against tone amplitude at tt, one run for each amplitude, with the CPU time
+AMPLITUDES := 0.5m,1m,2m,3m,5m
+amplitude: netlists layouts
+	@mkdir -p $(CURVES)
+	/usr/bin/time -f "amplitude: %U s user, %e s wall" -o $(CURVES)/amplitude_time.txt \
+	  signoff sim signoff/lockin.toml amplitude --corner tt --at tone_pp=$(AMPLITUDES) -j 2 --out $(CURVES)/amplitude
+	@cat $(CURVES)/amplitude_time.txt
+	@echo "commit $(RUN_COMMIT), make amplitude" > $(CURVES)/amplitude/run.txt
+
+# a wake at tt, kept for its waveform
+wake-curve: netlists layouts
+	signoff sim signoff/lockin.toml wake --corner tt --out $(CURVES)/wake
+	@echo "commit $(RUN_COMMIT), make wake-curve" > $(CURVES)/wake/run.txt
+
+# gain against tone delay at tt, kept for the curves
+phase-curve: netlists layouts
+	signoff sim signoff/lockin.toml phase --corner tt --out $(CURVES)/phase
+	@echo "commit $(RUN_COMMIT), make phase-curve" > $(CURVES)/phase/run.txt
+
+# plots for the datasheet from the runs above and the model's records
+# The model's records carry no run.txt, so the caption names the commit checked out now.
+MODEL_RUN ?= commit $(RUN_COMMIT), make model-records
+curves:
+	$(PYTHON) scripts/plot_curves.py --runs $(CURVES) --model build/model --out doc/img --run "model=$(MODEL_RUN)"
