@@ -169,7 +169,7 @@ lpf-response: netlists layouts
 
 # gain against tone amplitude at tt, one run for each amplitude, with the CPU time
 AMPLITUDES := 0.5m,1m,2m,3m,5m
-amplitude: netlists layouts
+amplitude: netlists layouts ctrl
 	@mkdir -p $(CURVES)
 	/usr/bin/time -f "amplitude: %U s user, %e s wall" -o $(CURVES)/amplitude_time.txt \
 	  signoff sim signoff/lockin.toml amplitude --corner tt --at tone_pp=$(AMPLITUDES) -j 2 --out $(CURVES)/amplitude
@@ -177,7 +177,7 @@ amplitude: netlists layouts
 	@echo "commit $(RUN_COMMIT), make amplitude" > $(CURVES)/amplitude/run.txt
 
 # a wake at tt, kept for its waveform
-wake-curve: netlists layouts
+wake-curve: netlists layouts ctrl
 	signoff sim signoff/lockin.toml wake --corner tt --out $(CURVES)/wake
 	@echo "commit $(RUN_COMMIT), make wake-curve" > $(CURVES)/wake/run.txt
 

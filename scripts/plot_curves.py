@@ -62,6 +62,27 @@ def read_wrdata(path):
     return checked(np.array(rows, dtype=float).reshape(-1, 2), path)
 
 
+def read_named_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise CurveError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    header = lines[0].split() if lines else []
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise CurveError(f"{path}: no column {', '.join(missing)} in the header {header}")
+    indices = [header.index(name) for name in names]
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            rows.append([float(words[index]) for index in indices])
+        except (ValueError, IndexError):
+            raise CurveError(f"{path}:{number}: {line.strip()!r} is not a line of numbers") from None
+    return checked(np.array(rows, dtype=float).reshape(-1, len(names)), path)
+
+
 def checked(table, path):
     if len(table) < 2:
         raise CurveError(f"{path} holds fewer than two points")
@@ -263,7 +284,7 @@ def plot_noise_record(runs, model, out, given):
 
 def plot_wake(runs, model, out, given):
     folder = runs / "wake"
-    time, vdiff, ready = read_columns(folder / "spec" / "wake" / "tt" / "wake.csv", ["t_s", "vdiff_v", "ready_v"])
+    time, vdiff, ready = read_named_wrdata(folder / "spec" / "wake" / "tt" / "wake.txt", ["time", "vdiff", "v(ready)"])
     caption = f"extracted filter, bias bank and buffers with schematic preamplifier and mixer, at tt; {run_text(folder, given.get('wake'))}"
     fig, (upper, lower) = figure(rows=2)
     upper.plot(time * 1e3, vdiff * 1e3, color="C0")

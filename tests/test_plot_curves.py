@@ -25,6 +25,18 @@ def test_a_missing_or_garbled_csv_fails(name):
         plot_curves.read_columns(CASES / "bad" / name, ["t_s", "vdiff_v"])
 
 
+def test_named_wrdata_columns_come_back_in_the_order_asked():
+    ready, time = plot_curves.read_named_wrdata(RUNS / "wake/spec/wake/tt/wake.txt", ["v(ready)", "time"])
+    assert len(time) == 61 and time[-1] == pytest.approx(3e-3)
+    assert ready[0] == 0 and ready[-1] == 1.2
+
+
+@pytest.mark.parametrize("name", ["absent.txt", "wake_no_ready.txt", "wake_garbled.txt"])
+def test_a_missing_or_garbled_wrdata_fails(name):
+    with pytest.raises(plot_curves.CurveError):
+        plot_curves.read_named_wrdata(CASES / "bad" / name, ["time", "vdiff", "v(ready)"])
+
+
 def test_wrdata_gives_scale_and_vector():
     frequency, magnitude = plot_curves.read_wrdata(RUNS / "lpf_response/spec/lpf_response/tt/lpf_response_low.txt")
     assert frequency[0] == pytest.approx(0.1) and magnitude[0] == pytest.approx(0.999, rel=1e-4)
