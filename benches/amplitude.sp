@@ -19,8 +19,8 @@ option reltol=1e-3
 * controller's XSPICE devices.
 set xtrtol=7
 
-* run from the power-down state, as in the chain bench
-optran 0 0 0 1u 1m 0
+* operating point as in the chain bench
+optran 0 0 0 100n 1m 0
 tran 10n 1.52m 0 200n
 
 * conversion gain, once settled

@@ -18,9 +18,10 @@ option reltol=1e-3
 * controller's XSPICE devices.
 set xtrtol=7
 
-* Start from the power-down state. The DC solution of the unbiased cells does not
-* converge, so the operating point is a 1 ms transient with the sources held.
-optran 0 0 0 1u 1m 0
+* The operating point is a 1 ms transient with the sources held, pd low and the
+* controller's lines at their reset levels; pd then rises at 10 ns. Steps of 100 ns
+* let it converge at ff_hot, where 1 us steps collapse.
+optran 0 0 0 100n 1m 0
 tran 10n 1.52m 0 200n
 
 * conversion gain, once settled

@@ -18,12 +18,13 @@ aclk [clk pd range] [clk_d pd_d range_d] to_logic
 actrl [clk_d pd_d range_d]
 + [bias_range_d fol_d folb_d hrst_d hrstb_d prst_d prstb_d rcen_d rcenb_d ready_d] ctrl_logic
 
-* Buffer inputs with the edges of a small cell's output. An unknown output, which the
-* gates give only before the first clock edge has applied pd, reads as 0: every reset
-* then closes through its PMOS half, as the asserted pd would close it.
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
-adrive [bias_range_d fol_d folb_d hrst_d hrstb_d prst_d prstb_d rcen_d rcenb_d ready_d]
-+ [bias_range_a fol_a folb_a hrst_a hrstb_a prst_a prstb_a rcen_a rcenb_a ready_a] to_analog
+* Buffer inputs with the edges of a small cell's output. The gates' outputs are unknown
+* at the operating point, before the logic has seen pd, so each unknown reads as that
+* line's level in reset and the operating point is that of the power-down state.
+.model to_analog_set dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p)
+.model to_analog_clear dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
+adrive_set [bias_range_d fol_d hrst_d prst_d rcenb_d] [bias_range_a fol_a hrst_a prst_a rcenb_a] to_analog_set
+adrive_clear [folb_d hrstb_d prstb_d rcen_d ready_d] [folb_a hrstb_a prstb_a rcen_a ready_a] to_analog_clear
 
 * output buffers as transistors
 xdrivers vdd vss bias_range_a fol_a folb_a hrst_a hrstb_a prst_a prstb_a rcen_a rcenb_a ready_a

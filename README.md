@@ -24,8 +24,8 @@ the ADC. The output `outp - outn` is positive when the tone is high while `clk` 
 
 ## Ports
 
-The top cell is `lockin` (design/lockin.spice). Its analog core `lockin_core` has the
-same ports.
+The top cell is `lockin` (design/lockin.spice), the analog core `lockin_core` with the
+settle controller `settle_ctrl` (rtl/settle_ctrl.sv).
 
 | pin | direction | function |
 |---|---|---|
@@ -36,9 +36,35 @@ same ports.
 | range | input | 1 for the high range (750 Hz), 0 for the low range (40 Hz) |
 | pd | input | 1 powers down every bias but the vmid divider and ties the signal nodes to vmid |
 | outp, outn | output | vmid +/- 0.1 V, each into a 1 pF sampling load |
+| ready | output | high once the outputs have settled after a wake |
 
 Hold `pd` high for at least 200 us after power-up, so that vmid and the reset nodes
-precharge.
+precharge. `ready` rises 258 clock cycles (2.58 ms) after `pd` is released.
+
+## Settle controller
+
+The controller is clocked by `clk` and reset by `pd`, whose release passes a two-flop
+synchroniser. It then drives the core's control lines through this sequence.
+
+| cycles after the synchronised release | preamplifier | hold nodes and filter outputs | filter range |
+|---|---|---|---|
+| `pd` high, and until the release | reset to vmid | reset to vmid, both mixer switches open | high |
+| 0 to 4 | follower: output shorted to the inverting input, non-inverting input at vmid | reset, switches open | high |
+| 4 to 12 | re-centring path across Cf (high-pass corner near 10 kHz) | tracking | high |
+| 12 to 256 | normal | tracking | high |
+| from 256 | normal, `ready` high, the controller's clock gated off | tracking | `range` |
+
+The follower stores the OTA's offset on Cin instead of multiplying it by Cin/Cf, and the
+re-centring path takes out the step that a running tone leaves when the follower opens.
+After `ready` a change of `range` needs no wait, because the filter state is continuous
+and the DC gain is the same on both ranges.
+
+`lockin_core` takes the control lines as ports (`range pd prst prstb fol folb hrst hrstb
+rcen rcenb`). Benches that simulate `lockin_core` alone drive them from sources that
+follow the controller's sequence (benches/core_controls.spice). In `lockin` the
+controller's routed gate netlist runs in ngspice's d_cosim (Icarus), and its ten output
+buffers run as transistors from the kit's cell netlist, so every control line is
+driven by a transistor. `make ctrl` runs the kit's OpenROAD flow and makes both views.
 
 ## Results
 
@@ -178,6 +204,8 @@ You need ngspice, xschem, Magic, KLayout's Python module, the IHP SG13G2 PDK und
 | `make crossings` | the short benches and the chain at the crossing corners (doc/crossings.rst) |
 | `make phase` | the chain at tt with the tone late and early, and the window of tone delay inside the typical gain limits |
 | `make cpu-time` | CPU time of each whole-chain bench at tt |
+| `make ctrl` | the controller through the OpenROAD flow, its gate-level testbench and its d_cosim views |
+| `make ctrl-cosim` | the controller alone in d_cosim with its output buffers as transistors, at tt |
 | `make symbol` | netlists the example around the `lockin` symbol and checks the symbol's pins against the subcircuit |
 | `make lpf-response`, `make amplitude`, `make phase-curve`, `make wake-curve` | the runs behind the datasheet's curves, at tt, into build/curves |
 | `make curves` | plots those runs and the model's records into doc/img |
@@ -186,6 +214,7 @@ You need ngspice, xschem, Magic, KLayout's Python module, the IHP SG13G2 PDK und
 
 | folder | contents |
 |---|---|
+| rtl/, tb/, flow/ | the settle controller, its self-checking testbench and its flow configuration |
 | design/ | leaf schematics (xschem), the drawn cells' Magic scripts (`lpf_layout.tcl` and so on), `lockin_core.spice` and `lockin.spice`, the `lockin` symbol and its example schematic |
 | benches/ | one ngspice deck a bench |
 | scripts/ | measurement scripts shared by the benches |

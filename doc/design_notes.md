@@ -290,3 +290,56 @@ alone. The offset bench is therefore a command bench (`run_decks.py --rerun-stri
 a run whose time step collapses at the relaxed tolerance is run once more at the
 configured reltol of 1e-4, and only the second run counts. Its first log is kept beside
 it.
+
+## Settle controller and its control lines
+
+**Re-centring from a boosted pseudo-resistor bias pulled vmid down.** The first
+re-centring path added sink current to the replicas that bias the pseudo-resistor
+(64 units, about 130 nA each side). The vmid-side replica draws its current from vmid,
+whose source resistance is about 1.5 MOhm, so vmid fell by some 0.2 V and the
+preamplifier output ended 136 mV off centre after re-centring (tt, 2 mV tone). Only the
+output-side replica may draw current, since the OTA output drives it.
+
+**A one-sided re-centring stack rectified the tone.** A two-device PMOS stack across Cf
+with its gate referenced to the output conducted more with the output above the
+inverting input than below it. With the 2 mV tone running it drove the output's mean to
++24 mV instead of zero. The path is now a mirror-symmetric pair, one PMOS gated by
+gmid on the inverting-input side and one gated by gfb on the output side, joined by a
+transmission gate on rcen, so its current is an odd function of the output swing. The
+mean is within 3 mV of vmid after the 8 cycles at tt with 2 mV, and 12 mV at ff_hot
+with 5 mV, against the 44 and 110 mV that half the tone's swing at the output would
+leave with no re-centring.
+
+**Switching the re-centring off moves the output by about 6 mV.** Cutting the sink
+current of a replica-gated stack moved the output by 5 to 6 mV within 1 us, whatever
+the stack's gate area, and the symmetric path with its transmission gate shows the same
+step (from +3.1 to -3.3 mV at tt with 2 mV). It is left as it is, because it is common
+to both paths and decays with the high-pass time constant.
+
+**The controller's logic cannot run twice in one session.** After `reset` the d_cosim
+instance reports that its VVP simulation has already run. The `chain` bench therefore
+runs its antiphase case in the same transient, after a 20 us pd pulse at 1.52 ms that
+the controller handles as a new wake, and `phase` simulates `lockin_core` with its
+control lines from sources.
+
+**The operating point was solved twice and failed.** With pd high at time zero, the
+logic took the level as no event at the first operating point and then as a change,
+so ngspice solved the operating point again and the second transient operating point
+stopped with "timestep too small". Decks with the controller now hold pd low until
+10 ns (`pd_start=0`), so that no input of the logic changes at time zero, and the
+controller's reset follows the rising pd during the transient.
+
+**XSPICE devices lower trtol to 1.** ngspice sets trtol to 1 once a circuit holds an
+XSPICE device, which made a wake run 30 % slower. The decks with the controller set
+`xtrtol=7`, the value of the other benches.
+
+**pd released on a clock edge made the release cycle a race.** The benches released pd
+at 20 us, on a rising clk edge, so the synchroniser's first edge depended on the order
+of two simultaneous events. pd is now released 5 us before the tone starts, between
+clock edges.
+
+**The offset runs were mostly time points at clock edges.** A nominal offset run took
+14 318 time points and 61 441 iterations for 1.02 ms, 137 s of CPU, and a larger
+maximum step changed nothing. A truncation-error factor of 20 instead of 7 took the
+runs to 87 to 91 s and moved two mismatch samples by 0.006 mV and 0.0006 mV
+input-referred.
