@@ -191,3 +191,25 @@ phase-curve: netlists layouts
 MODEL_RUN ?= commit $(RUN_COMMIT), make model-records
 curves:
 	$(PYTHON) scripts/plot_curves.py --runs $(CURVES) --model build/model --out doc/img --run "model=$(MODEL_RUN)"
+
+# Python model: block runs at one corner, then the long records into build/model
+MODEL_CORNER ?= tt
+MODEL_OUT := build/model
+.PHONY: model-blocks model-step model-noise model-loop model-phase model-records
+
+model-blocks: netlists layouts
+	signoff sim signoff/lockin.toml model_blocks --corner $(MODEL_CORNER) --samples 0 -j 1 --out $(MODEL_OUT)/blocks
+
+model-step: model-blocks
+	$(PYTHON) -m model.records step $(MODEL_OUT)/blocks --out $(MODEL_OUT)
+
+model-noise: model-blocks
+	$(PYTHON) -m model.records noise $(MODEL_OUT)/blocks --out $(MODEL_OUT)
+
+model-loop: model-blocks
+	$(PYTHON) -m model.records loop $(MODEL_OUT)/blocks --out $(MODEL_OUT)
+
+model-phase: model-blocks
+	$(PYTHON) -m model.records phase $(MODEL_OUT)/blocks --out $(MODEL_OUT)
+
+model-records: model-step model-noise model-loop model-phase

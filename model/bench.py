@@ -43,7 +43,8 @@ def main(argv):
     try:
         folder, header, netlist = blocks.environment()
         print(f"model: block runs at {blocks.corner()['corner']}", flush=True)
-        params = blocks.run(folder, header, netlist)
+        # The noise decks serve the long records only, so they stay out of this bench.
+        params = blocks.run(folder, header, netlist, noise=False)
         (folder / "blocks.json").write_text(json.dumps(params, indent=1))
         blocks.report(params)
 

@@ -82,14 +82,18 @@ def step_response(t, hold, corner, two_n_ut, start=0.0):
 
 
 def settling_time(t, output, share=0.01):
-    """First time after which the output stays within share of its final value."""
+    """First time after which the output stays within share of its final value.
+
+    The output must stay there over at least the last tenth of the record, or it is
+    taken as unsettled.
+    """
     t = np.asarray(t, dtype=float)
     output = np.asarray(output, dtype=float)
     final = output[-1]
     outside = np.abs(output - final) > share * abs(final)
     if not outside.any():
         return 0.0
-    last = np.nonzero(outside)[0][-1]
-    if last + 1 >= t.size:
+    settled = float(t[np.nonzero(outside)[0][-1] + 1])
+    if settled > t[0] + 0.9 * (t[-1] - t[0]):
         raise ValueError("the output has not settled within the record")
-    return float(t[last + 1])
+    return settled
