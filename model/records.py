@@ -100,7 +100,7 @@ def step(params, out):
         figure(f"step_final_{label}_v", vdiff[-1])
         figure(f"step_gain_{label}", vdiff[-1] / amplitude)
         figure(f"step_settle_{label}_ms", 1e3 * gmc_filter.settling_time(t, vdiff), "within 1 % of final")
-        figure(f"step_peak_slope_{label}_mv_per_ms", 1e-3 * np.max(np.abs(np.gradient(vdiff, t))) / 1e0, "differential")
+        figure(f"step_peak_slope_{label}_mv_per_ms", float(np.max(np.abs(np.gradient(vdiff, t)))), "differential")
 
 
 def densities(params):
