@@ -135,7 +135,7 @@ def gain_blocks(folder, header, netlist):
         except run_decks.DeckError as problem:
             raise BlockError(str(problem)) from None
 
-    # preamplifier
+    # read the preamplifier's gain, corners and step
     gain, gain_100k, hp, upper = need(found, ["preamp_gain", "preamp_gain_100k", "preamp_hp_hz", "preamp_upper_hz"], "preamp")
     t, (p, _) = read_columns(Path(folder) / "preamp_step.txt", 2)
     step, tau, tau_in = preamp.fit_step(t, p, STEP_AT + 5e-9)
@@ -149,7 +149,7 @@ def gain_blocks(folder, header, netlist):
         "preamp_tau_in_ns": 1e9 * tau_in,
     }
 
-    # track-and-hold
+    # measure the track-and-hold
     hold_diff, open_delay, close_delay, fall = need(found, ["hold_diff", "open_delay_ns", "close_delay_ns", "t_clk_fall"], "nrz")
     t, (p, hold_a, hold_b, _) = read_columns(Path(folder) / "nrz_wave.txt", 4)
     params.update({
@@ -160,7 +160,7 @@ def gain_blocks(folder, header, netlist):
     })
     params.update(switching(t, p, hold_a, hold_b, fall, 1e-9 * close_delay))
 
-    # filters and buffers on both ranges
+    # fit the filters and buffers on both ranges
     for band in ("high", "low"):
         names = [f"filter_fc_{band}_hz", f"filter_gain_{band}", f"buffer_gain_{band}", f"filter_offset_{band}_mv", f"buffer_offset_{band}_mv"]
         params.update(zip(names, need(found, names, "filter")))
@@ -178,7 +178,7 @@ def gain_blocks(folder, header, netlist):
             f"slew_{band}_mv_per_ms": gmc_filter.slew_rate(params[f"filter_fc_{band}_hz"], two_n_ut),
         })
 
-    # large-signal factor of the filters on the measured hold waveforms of the last period
+    # apply the filters' tanh to the measured hold waveforms of the last period
     hold_a, hold_b = last_period(t, [hold_a, hold_b], float(t[-1]))
     params["compression"] = conversion.compression(hold_a, hold_b, 1e-3 * params["two_n_ut_high_mv"])
     return params

@@ -128,7 +128,7 @@ def noise_run(params, out):
     f, psd = noise.spectrum(record, SAMPLE_HZ)
     write_csv(out / "noise_spectrum.csv", "f_hz,psd_v2_per_hz", [f, psd])
 
-    # record against the row's estimate, both at the output
+    # compare the record with the row's estimate, both at the output
     rms = float(np.std(record))
     row_output = 1e-6 * params["noise_output_uv"]
     grid = np.fft.rfftfreq(len(record), 1.0 / SAMPLE_HZ)
@@ -138,12 +138,12 @@ def noise_run(params, out):
     figure("row_output_uv", 1e6 * row_output, "noise row's input_uv times 40")
     figure("record_over_row", rms / row_output)
 
-    # spread of a ten-second rms between seeds, since most of the variance lies below 10 Hz
+    # measure the spread of a ten-second rms between seeds, since most of the variance is slow
     others = [float(np.std(noise.shaped_record(density, RECORD_S, SAMPLE_HZ, SEED + k)[1])) for k in range(1, 21)]
     figure("record_rms_spread_pct", 100 * float(np.std(others)) / density_rms, "one sigma over 20 other seeds")
     figure("record_input_uv", 1e6 * rms / model_gain(params), "through the model's conversion gain")
 
-    # spectrum against the density in octave bands
+    # compare the spectrum with the density in octave bands
     for low, high in ((0.5, 2.0), (2.0, 8.0), (8.0, 32.0), (32.0, 128.0), (128.0, 512.0)):
         inside = (f >= low) & (f < high)
         ratio = float(np.mean(psd[inside]) / np.mean(density(f[inside])))

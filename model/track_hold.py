@@ -120,7 +120,7 @@ def waveforms(th, gain, amplitude, delay=0.0, periods=3, step=1e-9):
     target = -gain * high_passed_tone(t, amplitude, delay, th.hp_corner, th.period)
     target, _ = first_order(target, th.tau_in, step, target[0])
 
-    # hold levels of the settled state as the first guess
+    # start from the settled hold levels
     output = np.empty_like(t)
     holds = {"a": -gain * amplitude / 2.0, "b": gain * amplitude / 2.0}
     tracks = {"a": np.empty_like(t), "b": np.empty_like(t)}

@@ -10,7 +10,8 @@ xlpfb vdd 0 hold flt flt ib_lpfb vmid ctl_low ctl_high lpf
 xbufb vdd 0 flt out out ib_bufb outbuf
 cload out 0 1p
 
-* filter A open loop, its output held at the input common mode
+* filter A open loop, its output held at the input common mode, swept over three times
+* 2 n UT either way
 vol_cm ol_cm 0 {vdd/2}
 vol_diff ol_in ol_cm dc 0
 vol_out ol_out ol_cm dc 0
@@ -33,7 +34,7 @@ meas ac filter_gain_high find gain at=0.01
 meas ac buffer_gain_high find buffer at=0.01
 let rel = gain / filter_gain_high
 meas ac filter_fc_high_hz when rel=0.7071 fall=1
-dc vol_diff -0.3 0.3 0.005
+dc vol_diff -0.2 0.2 0.004
 wrdata filter_dc_high.txt i(vol_out)
 
 * low range
@@ -49,7 +50,7 @@ meas ac filter_gain_low find gain at=0.01
 meas ac buffer_gain_low find buffer at=0.01
 let rel = gain / filter_gain_low
 meas ac filter_fc_low_hz when rel=0.7071 fall=1
-dc vol_diff -0.3 0.3 0.005
+dc vol_diff -0.2 0.2 0.004
 wrdata filter_dc_low.txt i(vol_out)
 .endc
 

@@ -8,8 +8,8 @@ model_preamp: preamplifier gain and corners from .ac, then a 2 mV step with hold
 vtone tone_src 0 dc 0.6 ac 1 pwl(0 0.6 2u 0.6 2.01u {0.6 + step_pp})
 rtone tone_src in 10k
 
-* Both clocks and the hold reset start asserted so that both switches are open for the
-* operating point. At 1 us the reset opens and clk closes switch A.
+* Both clocks start low and the hold reset starts asserted, so that both switches are
+* open for the operating point. At 1 us the reset opens and clk closes switch A.
 vclk clk_src 0 pwl(0 0 1u 0 1.005u {vdd})
 vclkb clkb 0 0
 rclk clk_src clk 1k
