@@ -134,7 +134,7 @@ def noise_run(params, out):
     grid = np.fft.rfftfreq(len(record), 1.0 / SAMPLE_HZ)
     density_rms = math.sqrt(float(np.sum(density(grid)) * (grid[1] - grid[0])))
     figure("record_rms_uv", 1e6 * rms)
-    figure("density_rms_uv", 1e6 * density_rms, "the density integrated to half the sample rate")
+    figure("density_rms_uv", 1e6 * density_rms, "the density summed over the record's bins")
     figure("row_output_uv", 1e6 * row_output, "noise row's input_uv times 40")
     figure("record_over_row", rms / row_output)
 

@@ -11,8 +11,9 @@ rtone tone_src in 10k
 * Both clocks start low and the hold reset starts asserted, so that both switches are
 * open for the operating point. At 1 us the reset opens and clk closes switch A.
 vclk clk_src 0 pwl(0 0 1u 0 1.005u {vdd})
-vclkb clkb 0 0
+vclkb clkb_src 0 0
 rclk clk_src clk 1k
+rclkb clkb_src clkb 1k
 vhrst hrst_src 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 vhrstb hrstb_src 0 pwl(0 0 1u 0 1.005u {vdd})
 rhrst hrst_src hrst 1k

@@ -98,18 +98,19 @@ row this is an estimate from .noise with sampling fold-over.
 | figure | value |
 |---|---|
 | record rms, uV | 87.8 |
-| density integrated to 2 kHz, uV | 97.0 |
+| density summed over the record's bins to 2 kHz, uV | 97.0 |
 | noise row's estimate at the output (`input_uv` 2.362 times 40), uV | 94.5 |
 | record over the row's estimate | 0.929 |
 | spread of a ten-second rms between seeds (one sigma) | 6.7 % |
 | record referred to the input through the model gain, uV | 2.17 |
 
 Two thirds of the variance lies below 20 Hz and a seventh below 0.2 Hz, mostly the
-filters' own noise, which rises towards low frequencies, so a ten-second record scatters by about 7 % from seed to
-seed. The record's 7 % shortfall is inside that scatter. The density itself is 2.7 %
-above the row's figure, because the row integrates the decks' coarse logarithmic grid
-with the trapezoidal rule. The record's Welch spectrum (2 s segments) against the
-density:
+filters' own noise, which rises towards low frequencies, so a ten-second record scatters
+by about 7 % from seed to seed. The record's 7 % shortfall is inside that scatter. The
+density summed over the record's 0.1 Hz bins is 2.6 % above the row's figure, because
+the first bin stands for 0.05 to 0.15 Hz while the row starts at 0.1 Hz, and that bin
+alone holds a tenth of the variance. The record's Welch spectrum (2 s segments) against
+the density:
 
 | band, Hz | 0.5 to 2 | 2 to 8 | 8 to 32 | 32 to 128 | 128 to 512 |
 |---|---|---|---|---|---|
