@@ -40,8 +40,9 @@ corner's header and netlist.
 
 The block decks start with both clocks low and the hold reset asserted, which opens
 both switches, so that the operating point never sees the preamplifier output tied to a
-reset hold node. At tt the gain decks take about 30 CPU-seconds and the noise decks
-about 14.
+reset hold node. At tt the gain decks take about 25 CPU-seconds and the noise decks
+about 14, so the `model` bench runs the gain decks alone and `make model-blocks` adds
+the noise decks for the records.
 
 ## Model against transistors
 
@@ -54,9 +55,16 @@ a time:
 
 | corner | model | transistors | error | limit |
 |---|---|---|---|---|
-| tt | 40.530 | 40.394 | 0.34 % | -5 to 5 % |
-| ss_cold | | | | -5 to 5 % |
-| ff_hot | | | | -5 to 5 % |
+| tt | 40.530 | 40.394 | +0.34 % | -5 to 5 % |
+| ss_cold | 40.664 | 40.511 | +0.38 % | -5 to 5 % |
+| ff_hot | 40.154 | 40.020 | +0.33 % | -5 to 5 % |
+
+Each row comes from the command above with its corner. The gain decks took 22 to 26 s
+and `lockin_core` 154 to 209 s, one ngspice process at a time, so the bench costs 3.1 to
+4.1 CPU-minutes a corner. `lockin_core`'s output moved by 0.08 to 0.12 % over its last
+100 us, well inside the 0.5 % gate. The remaining error is mostly the settling that
+`lockin_core` still has at 1.5 ms, which the model, built on settled blocks, does not
+have.
 
 ## Long records
 
@@ -146,14 +154,14 @@ the `phase` bench at tt with the filter, bias bank and buffers extracted.
 
 | tone delay after clk | -100 ns | -75 ns | -50 ns | 0 | 100 ns | 425 ns | 450 ns | 2.5 us |
 |---|---|---|---|---|---|---|---|---|
-| model | 33.95 | 36.35 | 38.45 | 40.78 | 40.07 | 37.86 | 37.70 | 22.54 |
+| model | 33.95 | 36.35 | 38.45 | 40.78 | 40.07 | 37.86 | 37.70 | 22.53 |
 | transistors | 34.21 | 36.67 | 38.96 | | 39.41 | 37.13 | 36.95 | 22.00 |
 | error | -0.8 % | -0.9 % | -1.3 % | | +1.7 % | +2.0 % | +2.0 % | +2.4 % |
 
 | window of tone delay for a gain of 37 to 43 | model | transistors |
 |---|---|---|
 | earliest tone, ns | -67.2 | -71.4 |
-| latest tone, ns | 555.6 | 443.4 |
+| latest tone, ns | 555.3 | 443.4 |
 
 The window's late edge misses the transistors' by 112 ns. On the late side the gain
 falls by only about 0.7 per 100 ns, and the model's track-and-hold sits 1.7 % above the
