@@ -62,9 +62,8 @@ a time:
 Each row comes from the command above with its corner. The gain decks took 22 to 26 s
 and `lockin_core` 154 to 209 s, one ngspice process at a time, so the bench costs 3.1 to
 4.1 CPU-minutes a corner. `lockin_core`'s output moved by 0.08 to 0.12 % over its last
-100 us, well inside the 0.5 % gate. The remaining error is mostly the settling that
-`lockin_core` still has at 1.5 ms, which the model, built on settled blocks, does not
-have.
+100 us, well inside the 0.5 % gate. The model reads 0.33 to 0.38 % high at every
+corner.
 
 ## Long records
 
