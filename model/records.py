@@ -164,8 +164,8 @@ def loop(params, out):
     pole = math.exp(-2 * math.pi * corner * step)
     integrator = 2 * math.pi * LOOP_HZ / gain
     mean, three_sigma = offset.from_row()
-    figure("offset_mean_uv", 1e6 * mean, "offset row at 27 C, README")
-    figure("offset_3sigma_uv", 1e6 * three_sigma, "offset row at 27 C, README")
+    figure("offset_mean_uv", 1e6 * mean, "offset row at 27 C, CI run")
+    figure("offset_3sigma_uv", 1e6 * three_sigma, "offset row at 27 C, CI run")
     settled = t >= RECORD_S / 2
     for label, input_offset in (("mean", mean), ("high", mean + three_sigma), ("low", mean - three_sigma)):
         bias = np.empty_like(t)

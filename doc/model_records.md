@@ -130,8 +130,8 @@ vanishes. The tone's peak-to-peak amplitude is taken equal to the bias error ref
 to the input, and the integrator sets the loop's crossover to 1 Hz on the low range. The
 loop starts from a 2 mV error and runs on the noise record above (`make model-loop`,
 loop.csv). The model has no mismatch, so the offset is the offset row's
-mean -/+ 3 sigma at 27 C, -0.503 to 0.494 mV input-referred, as the README's results
-give it.
+mean -/+ 3 sigma at 27 C from the clean-clone CI run given under Results on the
+project's front page, -0.503 to 0.494 mV input-referred.
 
 | case | residual bias error, uV | share of a 2 mV tone |
 |---|---|---|
