@@ -55,11 +55,13 @@ a time:
 
 | corner | model | transistors | error | limit |
 |---|---|---|---|---|
-| tt | 40.530 | 40.394 | +0.34 % | -5 to 5 % |
+| tt | 40.530 | 40.397 | +0.33 % | -5 to 5 % |
 | ss_cold | 40.664 | 40.511 | +0.38 % | -5 to 5 % |
 | ff_hot | 40.154 | 40.020 | +0.33 % | -5 to 5 % |
 
-Each row comes from the command above with its corner. The gain decks took 22 to 26 s
+Each row comes from the command above with its corner. The ss_cold and ff_hot rows
+were run before the testbench released pd 5 us ahead of the tone. At tt that change
+moved the transistor gain from 40.394 to 40.397. The gain decks took 22 to 26 s
 and `lockin_core` 154 to 209 s, one ngspice process at a time, so the bench costs 3.1 to
 4.1 CPU-minutes a corner. `lockin_core`'s output moved by 0.08 to 0.12 % over its last
 100 us, well inside the 0.5 % gate. The model reads 0.33 to 0.38 % high at every
