@@ -93,9 +93,11 @@ fail outright, minor where a budget or a target was wrong.
    * - R11
      - Filter slewing is missing from the settling budget.
      - minor
-     - The settle controller holds the high range after a wake.
-     - Not built yet: the model's low-range step and ``wake`` at 5 mV come with the
-       model and the controller.
+     - The settle controller holds the high range for 256 cycles after a wake, and the
+       model's filters carry the pair's tanh.
+     - ``make model-step`` (doc/model_records.md: 17.5 ms to 1 % at 2 mV and 19.2 ms
+       at 5 mV on the low range, against 17.0 ms for a linear filter, model at tt);
+       ``make wake-5mv`` at every corner (doc/controller_runs.md).
    * - R12
      - The operating point is solved at one tone level, so a 5 mV tone leaves a hold
        node outside the filter's range.
@@ -181,8 +183,10 @@ controller. That reading added nine cases.
        notes). The extracted cells are simulated with their unit transistors merged
        back into multi-finger devices, which keeps an offset run at about the
        schematic's CPU time. An offset run whose time step collapses at the relaxed
-       tolerance is run once more at 1e-4. The controller and the model are not built
-       yet.
+       tolerance is run once more at 1e-4. The offset runs also use a truncation-error
+       factor of 20, which cuts each by a third. The controller's logic runs in d_cosim
+       with only its ten output buffers as transistors, and the model compares against
+       ``lockin_core``.
      - CI wall and CPU time with the per-bench table in :doc:`cpu_time`.
    * - R15
      - The kit's Magic generator draws a cap_cmim of at most 30 um a side, and netgen
@@ -198,16 +202,20 @@ controller. That reading added nine cases.
        preamplifier output sees 25 to 50 kOhm to vmid and the follower stores only
        about half of the OTA offset.
      - serious
-     - The mixer holds both switches open during the follower hold. Not built yet; a
-       rule of the settle controller on the pending list.
-     - A wake run with an inserted OTA offset, once the controller exists.
+     - The hold reset line of the mixer is a third input of each phase's NAND, so both
+       switches stay open while the hold nodes are reset, and the follower sees no path
+       to vmid.
+     - ``make wake-offset`` runs a wake with an OTA offset inserted
+       (doc/controller_runs.md).
    * - R17
      - The controller cannot drive the cells as built: the resets come from pd inside
        ``bias``, and pbias is pulled to vdd whenever the resets are closed.
      - serious
-     - Separate control lines as ports of ``lockin_core``, with pbias released by pd
-       alone. Not built yet; part of the settle controller on the pending list.
-     - ``wake`` through ``lockin`` with the controller at every corner.
+     - ``lockin_core`` has separate control lines (``prst``, ``fol``, ``hrst`` and
+       ``rcen``, each with its complement, and the range), and pd alone powers the bias
+       bank down and pulls pbias to vdd. Decks of ``lockin_core`` alone drive the lines
+       from sources that follow the controller's sequence.
+     - ``wake`` and ``chain`` through ``lockin`` with the controller at every corner.
    * - R18
      - The planted circuit fault patches ``lpf.sch``, which no bench simulates once the
        filter has a layout.
@@ -232,7 +240,8 @@ controller. That reading added nine cases.
        window of tone delay inside the typical gain limits, which the README states.
        A lead of 100 ns takes the gain to 34.1, so the lead is a design target on the
        pending list (``phase_lead``).
-     - ``make phase`` at tt; the model's phase response once the model exists.
+     - ``make phase`` at tt and ``make model-phase``; their windows are compared in
+       doc/model_records.md.
    * - R21
      - The preamplifier's diode-side cascode MN1 is in triode at tt and ff_hot.
      - minor
