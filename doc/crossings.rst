@@ -66,19 +66,19 @@ Results
      - 40.60
      - 39.57
      - 40.32
-     - not settled (39.57)
+     - 40.05 (see below)
    * - gain in antiphase (``chain``)
      - -46 to -34
      - -40.60
      - -39.57
      - -40.32
-     - not settled (-39.57)
+     - -40.06 (see below)
    * - output drift from 1.41 to 1.51 ms, % (``chain``)
      - under 0.5 for a settled gain
      - 0.27
      - 0.36
      - 0.12
-     - 0.67
+     - 0.21 (see below)
    * - supply current, uA (``chain``)
      - at most 12
      - 6.93
@@ -183,15 +183,16 @@ decks start their DC solution from that state. The preamplifier's gain and input
 noise at 100 kHz are a deck of their own (``noise_preamp``), and the gain is read as
 output over input-referred noise. The figures at tt, ss_cold and ff_hot did not move.
 
-**The chain is not settled by 1.5 ms at ff_wcs.** With fast devices and slow
-capacitors the output still moves by 0.67 % from 1.41 to 1.51 ms, over the bench's
-0.5 % settledness gate, so ``chain`` withholds the gain there (39.57 at 1.51 ms, inside
-its limits). The high-range filter is slowest at this crossing (604 Hz), and after the
-reset the preamplifier's output starts off centre. The filters slew on that common
-step at their output current over 20 pF and follow it back as it decays with the
-preamplifier's high-pass time constant. The settle controller's follower and
-re-centring phases are meant to remove that start offset. This crossing stays on the
-pending list until ``chain`` is rerun here with the controller.
+**The chain was not settled by 1.5 ms at ff_wcs without the settle controller.** With
+fast devices and slow capacitors the output still moved by 0.67 % from 1.41 to 1.51 ms
+on commit 8522175, over the bench's 0.5 % settledness gate, so ``chain`` withheld the
+gain there (39.57 at 1.51 ms). The high-range filter is slowest at this crossing
+(604 Hz), and after the reset the preamplifier's output started off centre, so the
+filters followed its decay with the preamplifier's high-pass time constant. With the
+controller's follower and re-centring in ``lockin``, ``chain`` at ff_wcs gives 40.05 in
+phase and -40.06 in antiphase, a drift of 0.21 % and 7.52 uA (``signoff sim
+signoff/crossings/crossings.toml chain --corner ff_wcs``, commit 9bdd6b9). The other
+columns of this table were not rerun with the controller.
 
 **Low-range bandwidth spread at ss_bcs.** The nominal low-range bandwidth is 50.9 Hz
 at ss_bcs. Across the 30 mismatch samples it reaches 61.5 Hz, above the 60 Hz of
