@@ -9,7 +9,11 @@
 .subckt lockin vdd vss in clk clkb iref range pd outp outn ready
 xcore vdd vss in clk clkb iref bias_range pd prst prstb fol folb hrst hrstb rcen rcenb outp outn lockin_core
 
-* inputs to the logic at half the supply
+* inputs to the logic at half the supply, each node loaded with its cell's input pin
+* (Liberty, tt), so that the time step cannot jump over a 5 ns edge
+cw_clk_logic clk vss 4.9f
+cw_pd_logic pd vss 2.3f
+cw_range_logic range vss 2.3f
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 aclk [clk pd range] [clk_d pd_d range_d] to_logic
 

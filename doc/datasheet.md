@@ -55,7 +55,7 @@ preamplifier's inputs and output, the hold nodes and the filter outputs are held
 vmid, and `ready` is low.
 
 When you release `pd`, the controller passes the release through a two-flop
-synchroniser on `clk`, so the sequence starts two to three clock cycles later. It then
+synchroniser on `clk`, so the sequence starts one to two clock cycles later. It then
 keeps the preamplifier as a follower for 4 cycles so that its offset is stored instead
 of amplified, re-centres it for 8 cycles, and runs the filters on the high range until
 256 cycles (2.56 ms) after the synchronised release, whatever `range` is. `ready` then
@@ -66,10 +66,10 @@ gates its own clock, so no logic switches while the chain demodulates.
 Raising `pd` again at any time clears `ready` at once and restarts the sequence at the
 next release.
 
-Note that the figures of this datasheet were simulated before the controller joined
-`lockin`. In those runs `pd` drove the resets directly and `range` drove the bias bank,
-so the wake row's gain 1.5 ms after the release does not include the follower and
-re-centring phases.
+The controller's logic is simulated as gates in d_cosim and draws no supply current in
+the simulation. From the kit's typical Liberty data it adds about 0.06 uA while it
+counts and about 0.015 uA once its clock is gated, which the supply-current figures do
+not include.
 
 ## Switching the range
 
@@ -181,12 +181,13 @@ their schematics. The plots come from `make layout-png`.
 design/lockin.sym is an xschem symbol of `lockin` with its pins in the order of the
 port table. Its netlist line is an X line that calls the SPICE subcircuit `lockin`, and
 xschem descends into no schematic for it, so you must include design/lockin.spice and
-the cells' netlists in your own deck. xschem finds the symbol when design/ is in its
+the cells' netlists in your own deck. design/lockin.spice names the controller's files
+under `$ROOT`, which signoff replaces with the project's folder. In a deck of your own,
+replace it with that folder yourself, and run `make ctrl` first to build the files. xschem finds the symbol when design/ is in its
 library path or is the folder it runs in. design/lockin_example.sch places it with a
 2 mV tone through 10 kOhm, the clocks, the reference and 1 pF loads. `make symbol`
 netlists the example and checks that the X line's pins match the `.subckt lockin`
-line. Until `ready` is added to the subcircuit in design/lockin.spice, the check fails
-and names that pin.
+line.
 
 ## Simulation cost
 

@@ -306,9 +306,13 @@ inverting input than below it. With the 2 mV tone running it drove the output's 
 +24 mV instead of zero. The path is now a mirror-symmetric pair, one PMOS gated by
 gmid on the inverting-input side and one gated by gfb on the output side, joined by a
 transmission gate on rcen, so its current is an odd function of the output swing. The
-mean is within 3 mV of vmid after the 8 cycles at tt with 2 mV, and 12 mV at ff_hot
-with 5 mV, against the 44 and 110 mV that half the tone's swing at the output would
-leave with no re-centring.
+mean is 3 mV from vmid after the 8 cycles at tt with 2 mV and 12 mV at ff_hot with
+5 mV, against the 44 and 110 mV that half the tone's swing at the output would leave
+with no re-centring. At ss_cold with 2 mV it is -10 to +17 mV. At 5 mV the path
+saturates, because its current goes as the tanh of the swing over 2 UT, and at ss_cold
+the mean is -31 mV when re-centring ends. The main pseudo-resistor pair then rectifies
+the full swing, and the mean drifts towards +71 mV with a time constant of 1.2 ms, so
+the hold nodes head for about 180 mV from vmid (pending as `hold_range_5mv`).
 
 **Switching the re-centring off moves the output by about 6 mV.** Cutting the sink
 current of a replica-gated stack moved the output by 5 to 6 mV within 1 us, whatever
