@@ -252,3 +252,92 @@ controller. That reading added nine cases.
      - ``stability`` prints ``preamp_vds_margin_mv`` at every corner (99.7, 83.8 and
        93.9 mV) with the loop gain, and ``noise`` prints ``preamp_noise_nv``; ``wake``
        prints the preamplifier output's error from vmid 0.2 ms after release.
+
+The settle controller changed the architecture: ``lockin_core`` gained its control
+lines, the preamplifier a follower switch and a re-centring path, the mixer a third
+NAND input, and the benches of ``lockin`` a start that d_cosim can follow. That change
+was reviewed in the same way by a reviewer who had no part in it, who read the diffs,
+the netlists and the benches and ran three simulations (``chain`` and ``chain_5mv``
+at ss_cold, ``wake`` at ff_hot). The findings follow the earlier numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R22
+     - The pending list still held the five logic rows, which now pass, and signoff
+       fails a pending row under which nothing fails.
+     - serious
+     - The rows were removed with the controller's merge.
+     - ``signoff run signoff/lockin.toml`` in CI.
+   * - R23
+     - No run of ``lockin`` reaches ``ready``, which rises 258 clock cycles after the
+       release: ``wake`` ends at 1.71 ms and ``chain`` pulses pd at 1.52 ms. The hand-over
+       to ``range`` and the clock gate are never shown with the analog chain, and a wake
+       curve would show ``ready`` low throughout.
+     - serious
+     - ``make chain-low-range`` runs ``lockin`` on the low range past ``ready`` and
+       prints the ready time and the low-to-high gain ratio from the drift after it.
+       The datasheet's wake curve comes from that run.
+     - ``make chain-low-range`` at tt (doc/controller_runs.md).
+   * - R24
+     - With a 5 mV tone the re-centring path saturates (its current goes as the tanh
+       of the swing) and the main pseudo-resistor pair rectifies the swing, so at
+       ss_cold the preamplifier's mean drifts towards +71 mV and the hold nodes towards
+       180 mV from vmid, against the plan's 150 mV. At 2 mV the mean after re-centring
+       is -10 to +17 mV at ss_cold, not the 3 mV seen at tt.
+     - minor
+     - No fix yet. The gain at 1.5 ms holds (40.90 at 5 mV against 40.51 at 2 mV,
+       ss_cold). The figures are corrected in the design notes and the case stands on
+       the pending list (``hold_range_5mv``).
+     - ``make chain-5mv`` at every corner with its hold-node range.
+   * - R25
+     - ``supply_ua`` leaves out the controller's gates, which run in d_cosim: about
+       0.06 uA while counting from the kit's typical Liberty data, 0.9 % of the figure.
+     - serious
+     - Not mended. The datasheet states the estimate and the case stands on the
+       pending list (``supply_logic``). The 12 uA row holds with a margin of 4.9 uA.
+     - None yet.
+   * - R26
+     - ``chain`` is now one 3.06 ms transient, about 9 CPU-minutes, and the CPU table
+       describes the earlier two-run bench.
+     - minor
+     - The offset runs were cut by a third (truncation-error factor 20), and the table
+       was retaken from the clean-clone CI run of the final commit.
+     - :doc:`cpu_time`.
+   * - R27
+     - design/lockin.spice names the controller's files under ``$ROOT``, which only
+       signoff replaces, and the datasheet said nothing of it.
+     - minor
+     - The datasheet says how to include the subcircuit in a deck of your own.
+     - ``make symbol`` netlists the example schematic around the symbol.
+   * - R28
+     - The stand-in control lines switched on falling clock edges in ``clk_start``'s
+       second start, a sequence the controller cannot produce.
+     - minor
+     - The stand-ins now switch on the rising edges that ``t_clk`` sets.
+     - ``clk_start`` (row ``clk_start_match``).
+   * - R29
+     - In ``lockin`` the logic's ``range`` input had no capacitance, which lets the
+       time step jump over a 5 ns edge.
+     - minor
+     - Each logic input carries its cell's pin capacitance from the Liberty data.
+     - ``make chain-low-range`` switches the range through the controller.
+   * - R30
+     - The datasheet said the sequence starts two to three cycles after the release
+       (it is one to two), and decks said they start from the power-down state.
+     - minor
+     - Both texts are corrected. The decks' operating point is solved with pd low and
+       the control lines at their reset levels.
+     - None needed.
+
+Checked and found sound in this round: the controller's sequence, synchroniser and clock
+gate, the mixer's third NAND input with its break-before-make, the follower loop's
+stability (about 0.8 MHz crossover with 85 to 100 deg of margin), the leakage of the new
+open switches, the recovery of the pseudo-resistor gate references, the simulator's
+start with the logic, the pd pulse inside ``chain``, and the offset runs at trtol 20.
