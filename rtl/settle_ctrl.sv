@@ -79,8 +79,11 @@ module settle_ctrl (
     end
 
     // Drive the control lines
-    assign prst = !running;
-    assign prstb = running;
+    // The preamplifier's reset opens with pd itself. Held through the synchroniser, it
+    // would tie the biased OTA's output to vmid, whose 1.5 MOhm source the OTA's offset
+    // current then moves before the follower stores it.
+    assign prst = pd;
+    assign prstb = !pd;
     assign fol = follow;
     assign folb = !follow;
     assign hrst = follow;

@@ -63,7 +63,7 @@ module settle_ctrl_tb;
         recentre = running && phase >= 4 && phase < 12;
         hold = !running || phase < 256;
         done = running && phase >= 256;
-        return {!running, running, follow, !follow, follow, !follow, recentre, !recentre, range | hold, done};
+        return {pd, !pd, follow, !follow, follow, !follow, recentre, !recentre, range | hold, done};
     endfunction
 
     function automatic string name(input int index);
