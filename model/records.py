@@ -19,8 +19,8 @@ LOOP_HZ = 1.0
 LOOP_TONE = 2e-3
 
 # transistor points of the phase bench at tt (filter, bias bank and buffers extracted)
-PHASE_POINTS_NS = {-100.0: 34.21, 100.0: 39.41, 2500.0: 22.00}
-PHASE_WINDOW_NS = (-71.4, 443.4)
+PHASE_POINTS_NS = {-100.0: 34.30, 100.0: 39.68, 2500.0: 22.09}
+PHASE_WINDOW_NS = (-73.0, 500.6)
 TYPICAL_LIMITS = (37.0, 43.0)
 
 

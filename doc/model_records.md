@@ -151,24 +151,27 @@ worth away from null. The noise adds under 1 uV at a 1 Hz crossover.
 The track-and-hold model runs with the tone late or early against clk over a whole
 period, and the filters settle on its hold waveforms through their tanh
 (`make model-phase`, phase.csv, columns delay_ns,gain). The transistor points come from
-the `phase` bench at tt with the filter, bias bank and buffers extracted.
+`make phase-curve` at tt (the `phase` bench, `lockin_core` with the control lines from
+sources, filter, bias bank and buffers extracted, on commit 9bdd6b9),
+and the 500 ns point from a run of the same deck with the delays 450 and 500 ns.
 
-| tone delay after clk | -100 ns | -75 ns | -50 ns | 0 | 100 ns | 425 ns | 450 ns | 2.5 us |
-|---|---|---|---|---|---|---|---|---|
-| model | 33.95 | 36.35 | 38.45 | 40.78 | 40.07 | 37.86 | 37.70 | 22.53 |
-| transistors | 34.21 | 36.67 | 38.96 | | 39.41 | 37.13 | 36.95 | 22.00 |
-| error | -0.8 % | -0.9 % | -1.3 % | | +1.7 % | +2.0 % | +2.0 % | +2.4 % |
+| tone delay after clk | -100 ns | -75 ns | -50 ns | 0 | 100 ns | 425 ns | 450 ns | 500 ns | 2.5 us |
+|---|---|---|---|---|---|---|---|---|---|
+| model | 33.95 | 36.35 | 38.45 | 40.78 | 40.07 | 37.86 | 37.70 | | 22.53 |
+| transistors | 34.30 | 36.82 | 39.16 | | 39.68 | 37.50 | 37.34 | 37.00 | 22.09 |
+| error | -1.0 % | -1.3 % | -1.8 % | | +1.0 % | +1.0 % | +1.0 % | | +2.0 % |
 
 | window of tone delay for a gain of 37 to 43 | model | transistors |
 |---|---|---|
-| earliest tone, ns | -67.2 | -71.4 |
-| latest tone, ns | 555.3 | 443.4 |
+| earliest tone, ns | -67.2 | -73.0 |
+| latest tone, ns | 555.3 | 500.6, extrapolated from 450 and 500 ns |
 
-The window's late edge misses the transistors' by 112 ns. On the late side the gain
-falls by only about 0.7 per 100 ns, and the model's track-and-hold sits 1.7 % above the
+The window's late edge misses the transistors' by 55 ns. On the late side the gain
+falls by only about 0.7 per 100 ns, and the model's track-and-hold sits 1 % above the
 transistors there (its in-phase gain is 40.78, against 40.53 from the measured NRZ
-factor and 40.39 from `lockin_core`), which moves the crossing of 37 that far. The model
-does not include the preamplifier output's kick as a switch opens, nor the mixer's
-switch resistance. The gain a quarter period late is 2.4 % high, and without the
-filters' tanh it would be 11 % low, because at that delay each hold node swings by the
-full step for a quarter of the period.
+factor), which moves the crossing of 37 that far. The model does not include the
+preamplifier output's kick as a switch opens, nor the mixer's switch resistance. The
+gain a quarter period late is 2.0 % high, and without the filters' tanh it would be
+11 % low, because at that delay each hold node swings by the full step for a quarter
+of the period. Two runs of the deck with delays of 550 and 600 ns stopped with
+"timestep too small" at node iref at 1.11 ms and gave no figure.
