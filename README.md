@@ -147,16 +147,20 @@ controller's follower and re-centring are meant to remove that start offset.
 
 The track-and-hold samples each level at the `clk` edge where the tone switches, so the
 tone must not lead `clk`. The conversion gain stays within its typical limits of 37 to
-43 for a tone from 71 ns before to 443 ns after the `clk` edge. Outside that window it
-falls steeply on the leading side.
+43 for a tone from 73 ns before to about 500 ns after the `clk` edge. Outside that
+window it falls steeply on the leading side and slowly on the lagging side.
 
-| tone delay after clk | -100 ns | -75 ns | -50 ns | 0 | 100 ns | 425 ns | 450 ns | 2.5 us |
-|---|---|---|---|---|---|---|---|---|
-| gain | 34.21 | 36.67 | 38.96 | see `chain` | 39.41 | 37.13 | 36.95 | 22.00 |
+| tone delay after clk | -100 ns | -75 ns | -50 ns | 0 | 100 ns | 425 ns | 450 ns | 500 ns | 2.5 us |
+|---|---|---|---|---|---|---|---|---|---|
+| gain | 34.30 | 36.82 | 39.16 | see `chain` | 39.68 | 37.50 | 37.34 | 37.00 | 22.09 |
 
-These figures come from `make phase` at tt on commit 8522175, with the filter, bias
-bank and buffers extracted; its circuits and the `phase` bench are those of 3179c30. The window's edges are interpolated between the points beside them. The
-quarter-period point is read at 2.52 ms, because its output still moves at 1.5 ms.
+These figures come from `make phase-curve` at tt on commit 9bdd6b9, with the filter,
+bias bank and buffers extracted and `lockin_core`'s control lines driven from sources
+that follow the settle controller's sequence. The 500 ns point comes from a run of the
+same deck with delays of 450 and 500 ns, and the late edge (500.6 ns) is extrapolated
+from those two points. The early edge (-73.0 ns) is interpolated between -75 and -50 ns.
+The quarter-period point is read at 2.52 ms, because its output still moves at 1.5 ms.
+The model's response against delay is in doc/model_records.md.
 
 ## Layout
 

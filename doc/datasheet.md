@@ -83,12 +83,13 @@ slew rate.
 
 Each path samples its level at the `clk` edge where the tone switches, so the
 conversion gain depends on when the tone arrives. At tt the gain stays within its
-typical limits of 37 to 43 for a tone from 71.4 ns before to 443.4 ns after the `clk`
-edge. A tone that lags loses about 2 % of gain per 100 ns, while a tone that leads is
+typical limits of 37 to 43 for a tone from 73 ns before to about 500 ns after the `clk`
+edge. A tone that lags loses about 0.7 of gain per 100 ns, while a tone that leads is
 sampled after its own edge and loses gain steeply. Keep the tone's delay after `clk`
-inside that window. The window was measured by `make phase` at tt on commit 8522175,
-with the filter, the bias bank and the buffers extracted and the preamplifier and the
-mixer as schematics.
+inside that window. The window was measured by `make phase-curve` at tt on commit
+9bdd6b9, with the filter, the bias bank and the buffers extracted and the preamplifier
+and the mixer as schematics, and its late edge is extrapolated from the points at 450
+and 500 ns.
 
 ## Results
 
