@@ -144,3 +144,23 @@ build/ctrl/settle_ctrl.vvp: build/ctrl/settle_ctrl_logic.v
 # the controller alone in d_cosim at tt, its CPU time printed
 ctrl-cosim: ctrl netlists layouts
 	/usr/bin/time -f "ctrl_cosim: %U s user, %S s sys, %e s wall" signoff sim signoff/lockin.toml ctrl_cosim --corner tt
+
+# Recorded runs of the settle controller in the chain (doc/controller_runs.md)
+.PHONY: wake-5mv wake-offset chain-low-range
+
+# wake with a 5 mV tone running, one corner at a time, CPU time printed
+wake-5mv: netlists layouts ctrl
+	@for corner in tt ss_cold ff_hot; do \
+	  /usr/bin/time -f "wake_5mv $$corner: %U s user, %S s sys, %e s wall" \
+	    signoff sim signoff/lockin.toml wake_5mv --corner $$corner --out build/sim/wake_5mv/$$corner || exit $$?; \
+	done
+
+# wake with and without a 10 mV offset at the preamplifier's input, at tt
+wake-offset: netlists layouts ctrl
+	/usr/bin/time -f "wake_offset tt: %U s user, %S s sys, %e s wall" \
+	  signoff sim signoff/lockin.toml wake_offset --corner tt --out build/sim/wake_offset
+
+# low-to-high gain ratio from the drift after ready, at tt
+chain-low-range: netlists layouts ctrl
+	/usr/bin/time -f "chain_low_range tt: %U s user, %S s sys, %e s wall" \
+	  signoff sim signoff/lockin.toml chain_low_range --corner tt --out build/sim/chain_low_range
