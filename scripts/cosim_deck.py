@@ -43,8 +43,8 @@ def param_line(text, name):
 def inlined(text, home, root, depth=0):
     """The text with every include written out in place and $ROOT replaced by the project's root.
 
-    d_cosim reads its image path as given, so $ROOT must be replaced in the text
-    itself; signoff does this for plain decks but not for a command's own decks.
+    d_cosim takes its image path as it is written, so $ROOT is replaced in the text
+    itself. signoff does this for plain decks, but not for the decks that a command runs.
     """
     if depth > 8:
         raise DeckError("includes nested deeper than 8 levels")

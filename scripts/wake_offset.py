@@ -84,17 +84,27 @@ def appended(text, extra):
     return "\n".join(lines) + "\n"
 
 
+ERRORS = [
+    ("preamp_out_err_follow_mv", "offset_gain_follow"),
+    ("preamp_out_err_mv", "offset_gain"),
+    ("preamp_inp_err_mv", "offset_gain_inp"),
+]
+
+
 def figures(reference, shifted, offset_mv, gain):
-    """The printed figures: both runs' errors, the error per unit offset and the amplified error."""
+    """The printed figures: both runs' errors, their difference over the offset and the amplified error."""
     lines = [f"offset_mv = {offset_mv:.6g}", f"cin_over_cf = {gain:.6g}", f"amplified_err_mv = {offset_mv * gain:.6g}"]
-    for name in ("preamp_out_err_follow_mv", "preamp_out_err_mv"):
+    for name, per_offset in ERRORS:
         for run in (reference, shifted):
             if name not in run:
                 raise cosim_deck.DeckError(f"no figure {name}")
         lines.append(f"{name.replace('_mv', '_ref_mv')} = {reference[name]:.6g}")
         lines.append(f"{name} = {shifted[name]:.6g}")
-        stored = (shifted[name] - reference[name]) / offset_mv
-        lines.append(f"{name.replace('preamp_out_err', 'offset_gain').replace('_mv', '')} = {stored:.6g}")
+        lines.append(f"{per_offset} = {(shifted[name] - reference[name]) / offset_mv:.6g}")
+    if "gain" in reference:
+        lines.append(f"gain_ref = {reference['gain']:.6g}")
+    if "gain" in shifted:
+        lines.append(f"gain = {shifted['gain']:.6g}")
     return lines
 
 

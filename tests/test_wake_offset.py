@@ -55,8 +55,8 @@ def test_garbled_capacitor_fails(netlist):
 
 
 def test_figures_give_the_error_per_unit_offset():
-    reference = {"preamp_out_err_follow_mv": 1.0, "preamp_out_err_mv": 2.0}
-    shifted = {"preamp_out_err_follow_mv": 11.0, "preamp_out_err_mv": 12.5}
+    reference = {"preamp_out_err_follow_mv": 1.0, "preamp_out_err_mv": 2.0, "preamp_inp_err_mv": -1.0}
+    shifted = {"preamp_out_err_follow_mv": 11.0, "preamp_out_err_mv": 12.5, "preamp_inp_err_mv": 4.0, "gain": 40.2}
     lines = wake_offset.figures(reference, shifted, 10.0, 45.0)
     print("\n".join(lines))
     assert lines == [
@@ -69,12 +69,17 @@ def test_figures_give_the_error_per_unit_offset():
         "preamp_out_err_ref_mv = 2",
         "preamp_out_err_mv = 12.5",
         "offset_gain = 1.05",
+        "preamp_inp_err_ref_mv = -1",
+        "preamp_inp_err_mv = 4",
+        "offset_gain_inp = 0.5",
+        "gain = 40.2",
     ]
 
 
 def test_missing_figure_fails():
     with pytest.raises(wake_offset.cosim_deck.DeckError):
-        wake_offset.figures({"preamp_out_err_mv": 2.0}, {"preamp_out_err_mv": 3.0}, 10.0, 45.0)
+        wake_offset.figures({"preamp_out_err_follow_mv": 1.0, "preamp_out_err_mv": 2.0},
+                            {"preamp_out_err_follow_mv": 1.0, "preamp_out_err_mv": 3.0}, 10.0, 45.0)
 
 
 def test_measurement_goes_before_the_end(tmp_path):
