@@ -63,12 +63,17 @@ mean output moving from -98 mV to -45 mV during the 8 cycles of re-centring, a t
 constant of about 85 us against the 16 us of the planned 10 kHz corner. 0.2 ms after
 the release the output still swings from -157 mV to +60 mV about vmid, beyond the
 preamplifier's linear range of vmid +/- 0.15 V, and only the high-pass corner brings
-it back before the gain is read. The likely cause is that the gate of the re-centring
-device MRC2 follows the output only through the replica `gfb`, which cannot follow the
-100 kHz swing, so the device's gate-source voltage moves by the whole output step in
-each half-period. This is not yet confirmed by a run. Part of the offset is the
-non-inverting input's own, which is stored while vmid is still charging (see the next
-section).
+it back before the gain is read. The same run shows why. The re-centring path from
+the inverting input through MRC1, MS9 and MS10 and MRC2 to the output is a pair of
+pseudo-resistors, and in the half-period in which the output sits about 170 mV below
+the inverting input, MRC1 alone has 146 mV across it and saturates, while in the other
+half both devices conduct in their linear region. The path therefore passes a limited
+current one way and a proportional one the other, so it centres slowly and settles
+below the centre. The gate replicas `gmid` and `gfb` follow their terminals, and
+MRC1's gate-source voltage stays at 204 to 212 mV through the period. A path that
+stays linear over the start swing of about 0.2 V, for example a stack of devices that
+share the drop, should remove both effects, but it has not been tried. Part of the offset is the non-inverting input's
+own, which is stored while vmid is still charging (see the next section).
 
 ## Offset at the preamplifier input
 
