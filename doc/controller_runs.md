@@ -72,8 +72,9 @@ current one way and a proportional one the other, so it centres slowly and settl
 below the centre. The gate replicas `gmid` and `gfb` follow their terminals, and
 MRC1's gate-source voltage stays at 204 to 212 mV through the period. A path that
 stays linear over the start swing of about 0.2 V, for example a stack of devices that
-share the drop, should remove both effects, but it has not been tried. Part of the offset is the non-inverting input's
-own, which is stored while vmid is still charging (see the next section).
+share the drop, should remove both effects, but it has not been tried. Part of the
+offset is the non-inverting input's own, which is stored while vmid is still charging
+(see the next section).
 
 ## Offset at the preamplifier input
 
