@@ -3,8 +3,8 @@
 The settle controller `settle_ctrl` sequences every wake of `lockin`. Once pd has been
 released and synchronised to `clk`, it keeps the preamplifier as a follower with the
 hold nodes reset for 4 cycles, re-centres the preamplifier for 8 cycles, and holds the
-filters on the high range until `ready` rises 256 cycles after the release. The runs
-on this page exercise that sequence in the whole chain, with the controller's gates in
+filters on the high range until `ready` rises 256 cycles after the release. The runs on
+this page exercise that sequence in the whole chain, with the controller's gates in
 d_cosim and its output drivers as transistors. They are recorded runs, not rows of the
 specification, and CI does not run them.
 
@@ -18,17 +18,17 @@ Every figure on this page is labelled "extracted core". The preamplifier and the
 are simulated from their schematics with estimated wire loads, and the filter, the bias
 bank and the buffers from their extracted layouts. The corners are tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The CPU time is the user time
-of the `signoff sim` command, with ngspice on one thread while other simulations
-shared the machine. The figures come from `signoff sim signoff/lockin.toml BENCH --corner
-CORNER`, the command that each make target runs, with the circuits and the `wake`
-deck of commit bc2cc8b.
+of the `signoff sim` command, with ngspice on one thread while other simulations shared
+the machine. The figures come from `signoff sim signoff/lockin.toml BENCH --corner
+CORNER`, the command that each make target runs, with the circuits and the `wake` deck
+of commit bc2cc8b.
 
 ## How the benches are built
 
-All three are command benches. A deck of `lockin` cannot be included into another
-deck, because its title line would be read as a device, and signoff sets no parameter
-for a single bench. The scripts therefore derive each deck from a committed one at run
-time, write it into the run folder (`decks/`) with its includes written out and `$ROOT`
+All three are command benches. A deck of `lockin` cannot be included into another deck,
+because its title line would be read as a device, and signoff sets no parameter for a
+single bench. The scripts therefore derive each deck from a committed one at run time,
+write it into the run folder (`decks/`) with its includes written out and `$ROOT`
 replaced, and run it through `scripts/run_decks.py`.
 
 - `scripts/retone.py` runs `benches/wake.sp` with `tone_pp` set to 5 mV and the gain
@@ -39,17 +39,17 @@ replaced, and run it through `scripts/run_decks.py`.
 - `scripts/low_range_ratio.py` runs `benches/lpf_ac.sp` on the same netlist at the
   same corner, then `benches/chain_low_range.sp`, and fits the output after `ready`.
 
-Each `lockin` deck runs exactly one transient, because the controller's logic cannot
-be run again after a reset in the same ngspice session.
+Each `lockin` deck runs exactly one transient, because the controller's logic cannot be
+run again after a reset in the same ngspice session.
 
 ## Wake with a 5 mV tone
 
-The `wake` bench ramps the supply with pd high and the tone running, and releases pd
-200 us after the ramp. At 5 mV the preamplifier output swings about 105 mV either
-side of its centre, so any start offset that the re-centring leaves shows on the hold
-nodes. The gain is read 1.5 ms after the release and is printed only if the
-differential output has moved by less than 0.5 % over the last 100 us. The errors
-are means over the clock period that ends 0.2 ms after the release.
+The `wake` bench ramps the supply with pd high and the tone running, and releases pd 200
+us after the ramp. At 5 mV the preamplifier output swings about 105 mV either side of
+its centre, so any start offset that the re-centring leaves shows on the hold nodes. The
+gain is read 1.5 ms after the release and is printed only if the differential output has
+moved by less than 0.5 % over the last 100 us. The errors are means over the clock
+period that ends 0.2 ms after the release.
 
 | corner | gain (34 to 46) | preamplifier output from vmid, mV | inverting input from vmid, mV | non-inverting input from vmid, mV | CPU time |
 |---|---|---|---|---|---|
@@ -57,34 +57,33 @@ are means over the clock period that ends 0.2 ms after the release.
 | ss_cold | 40.87 | -100.3 | -34.3 | -34.3 | 297 s |
 | ff_hot | 40.34 | -7.5 | -0.8 | -0.6 | 251 s |
 
-The gain holds at every corner, but at tt and ss_cold the re-centring leaves the
-output far from its centre. At tt a copy of the deck that saved more nodes shows the
-mean output moving from -98 mV to -45 mV during the 8 cycles of re-centring, a time
-constant of about 85 us against the 16 us of the planned 10 kHz corner. 0.2 ms after
-the release the output still swings from -157 mV to +60 mV about vmid, beyond the
-preamplifier's linear range of vmid +/- 0.15 V, and only the high-pass corner brings
-it back before the gain is read. The same run shows why. The re-centring path from
-the inverting input through MRC1, MS9 and MS10 and MRC2 to the output is a pair of
-pseudo-resistors, and in the half-period in which the output sits about 170 mV below
-the inverting input, MRC1 alone has 146 mV across it and saturates, while in the other
-half both devices conduct in their linear region. The path therefore passes a limited
-current one way and a proportional one the other, so it centres slowly and settles
-below the centre. The gate replicas `gmid` and `gfb` follow their terminals, and
-MRC1's gate-source voltage stays at 204 to 212 mV through the period. A path that
-stays linear over the start swing of about 0.2 V, for example a stack of devices that
-share the drop, should remove both effects, but it has not been tried. Part of the
-offset is the non-inverting input's own, which is stored while vmid is still charging
-(see the next section).
+The gain holds at every corner, but at tt and ss_cold the re-centring leaves the output
+far from its centre. At tt a copy of the deck that saved more nodes shows the mean
+output moving from -98 mV to -45 mV during the 8 cycles of re-centring, a time constant
+of about 85 us against the 16 us of the planned 10 kHz corner. 0.2 ms after the release
+the output still swings from -157 mV to +60 mV about vmid, beyond the preamplifier's
+linear range of vmid +/- 0.15 V, and only the high-pass corner brings it back before the
+gain is read. The same run shows why. The re-centring path from the inverting input
+through MRC1, MS9 and MS10 and MRC2 to the output is a pair of pseudo-resistors, and in
+the half-period in which the output sits about 170 mV below the inverting input, MRC1
+alone has 146 mV across it and saturates, while in the other half both devices conduct
+in their linear region. The path therefore passes a limited current one way and a
+proportional one the other, so it centres slowly and settles below the centre. The gate
+replicas `gmid` and `gfb` follow their terminals, and MRC1's gate-source voltage stays
+at 204 to 212 mV through the period. A path that stays linear over the start swing of
+about 0.2 V, for example a stack of devices that share the drop, should remove both
+effects, but it has not been tried. Part of the offset is the non-inverting input's own,
+which is stored while vmid is still charging (see the next section).
 
 ## Offset at the preamplifier input
 
 The follower phase should store the preamplifier's offset on Cin, so that the output
 starts at most one offset away from its centre. Without it the offset would be
-multiplied by Cin/Cf, which is 45 (450 mV for 10 mV). The bench runs the `wake` bench
-at tt as it is, then again with 10 mV in series with the gate of MI1, the input device
-on the non-inverting side. The difference of the two runs over the offset is the
-offset's gain to each node. "Just after the follower" is the mean from 1 to 2 us after
-`fol` falls (265 us), before the re-centring has moved the output.
+multiplied by Cin/Cf, which is 45 (450 mV for 10 mV). The bench runs the `wake` bench at
+tt as it is, then again with 10 mV in series with the gate of MI1, the input device on
+the non-inverting side. The difference of the two runs over the offset is the offset's
+gain to each node. "Just after the follower" is the mean from 1 to 2 us after `fol`
+falls (265 us), before the re-centring has moved the output.
 
 | figure at tt | without offset | with 10 mV | difference over the offset |
 |---|---|---|---|
@@ -96,40 +95,41 @@ offset's gain to each node. "Just after the follower" is the mean from 1 to 2 us
 The runs without and with the offset took 280 s and 222 s of CPU time, and the whole
 command 505 s.
 
-The follower keeps the offset from being multiplied by 45, but the output still moves
-by 4.8 times the offset, against 1 for a stored offset. The cause is the two cycles of
-the synchroniser. From the fall of pd until `prst` opens (210 to 225 us) the
-preamplifier is already biased while `prst` ties its output and inverting input to
-vmid and `fol` ties its non-inverting input there too. The offset then drives the
-OTA's output current into vmid's 1.5 MOhm source, and a copy of the deck that saved
-vmid shows it rising by 73 mV in those 15 us. The follower phase stores `inp` at the displaced vmid, and when the hold
-resets open vmid returns within a microsecond, leaving `inp` and the output about
-35 mV high. In a scratch copy of the deck with the preamplifier's reset driven from pd
-itself (released with pd), the offset's gain was 1.16 just after the follower and 1.34
-at 0.2 ms. The reset of the preamplifier should therefore open with pd, or the
-preamplifier should stay unbiased until `prst` opens.
+The follower keeps the offset from being multiplied by 45, but the output still moves by
+4.8 times the offset, against 1 for a stored offset. The cause is the two cycles of the
+synchroniser. From the fall of pd until `prst` opens (210 to 225 us) the preamplifier is
+already biased while `prst` ties its output and inverting input to vmid and `fol` ties
+its non-inverting input there too. The offset then drives the OTA's output current into
+vmid's 1.5 MOhm source, and a copy of the deck that saved vmid shows it rising by 73 mV
+in those 15 us. The follower phase stores `inp` at the displaced vmid, and when the hold
+resets open vmid returns within a microsecond, leaving `inp` and the output about 35 mV
+high. In a scratch copy of the deck with the preamplifier's reset driven from pd itself
+(released with pd), the offset's gain was 1.16 just after the follower and 1.34 at 0.2
+ms. The reset of the preamplifier should therefore open with pd, or the preamplifier
+should stay unbiased until `prst` opens.
 
 Without an offset the output is -93 mV from vmid just after the follower because `fol`
-falls on the clock edge where the tone rises. Cin stores the low level of the tone,
-so the output spends the first half-period a full step (about 84 mV) below the stored
-level, and its swing is centred half a step low until the re-centring pulls it back. The non-inverting input sits 10.7 mV below vmid because it
-is stored at the end of the follower phase, while vmid is still charging the reset
-nodes after the supply ramp. vmid jumps by about 10 mV when the hold and filter
-resets open. This shift is common to both paths and costs only headroom.
+falls on the clock edge where the tone rises. Cin stores the low level of the tone, so
+the output spends the first half-period a full step (about 84 mV) below the stored
+level, and its swing is centred half a step low until the re-centring pulls it back. The
+non-inverting input sits 10.7 mV below vmid because it is stored at the end of the
+follower phase, while vmid is still charging the reset nodes after the supply ramp. vmid
+jumps by about 10 mV when the hold and filter resets open. This shift is common to both
+paths and costs only headroom.
 
 ## Low range after ready
 
-With `range` low the controller still holds the filters on the high range until
-`ready`, so the output settles on the high range and then moves to the low range with
-the filter state continuous. If the low-range DC gain is r times the high-range one,
-the differential output moves from its high-range level V0 towards r V0 with the
-low-range time constant tau = 1 / (2 pi bw_low). The script takes bw_low from the
-`lpf_ac` block run in the same bench at the same corner, averages the output over each
-clock period from 50 us after `ready` to the end of the run, and fits A + B exp(-t /
-tau) to those means. The ratio is r = A / V0, where V0 is the mean over the last clock
-period before `ready`. B is left free, so a step at the switch does not count as
-drift. The gain at the switch is V0 over the 2 mV tone, printed only if V0 has moved
-by less than 0.5 % over the 100 us before `ready`.
+With `range` low the controller still holds the filters on the high range until `ready`,
+so the output settles on the high range and then moves to the low range with the filter
+state continuous. If the low-range DC gain is r times the high-range one, the
+differential output moves from its high-range level V0 towards r V0 with the low-range
+time constant tau = 1 / (2 pi bw_low). The script takes bw_low from the `lpf_ac` block
+run in the same bench at the same corner, averages the output over each clock period
+from 50 us after `ready` to the end of the run, and fits A + B exp(-t / tau) to those
+means. The ratio is r = A / V0, where V0 is the mean over the last clock period before
+`ready`. B is left free, so a step at the switch does not count as drift. The gain at
+the switch is V0 over the 2 mV tone, printed only if V0 has moved by less than 0.5 %
+over the 100 us before `ready`.
 
 | figure at tt | value |
 |---|---|
@@ -145,7 +145,7 @@ by less than 0.5 % over the 100 us before `ready`.
 
 The command took 616 s of CPU time, 606 s of it in the `lockin` transient.
 
-The same deck run at the configured tolerance (reltol 1e-4 instead of 1e-3, by
-ngspice on the bench's own deck outside signoff) gave a ratio of 0.9993, a gain of
-40.48 and a step of 0.077 mV, in 1017 s of CPU time. The ratio is therefore 0.999 to
-within the tolerance's 0.0003.
+The same deck run at the configured tolerance (reltol 1e-4 instead of 1e-3, by ngspice
+on the bench's own deck outside signoff) gave a ratio of 0.9993, a gain of 40.48 and a
+step of 0.077 mV, in 1017 s of CPU time. The ratio is therefore 0.999 to within the
+tolerance's 0.0003.
