@@ -176,9 +176,9 @@ amplitude: netlists layouts ctrl
 	@cat $(CURVES)/amplitude_time.txt
 	@echo "commit $(RUN_COMMIT), make amplitude" > $(CURVES)/amplitude/run.txt
 
-# a wake at tt, kept for its waveform
+# a wake at tt on the low range, past ready, kept for its waveform
 wake-curve: netlists layouts ctrl
-	signoff sim signoff/lockin.toml wake --corner tt --out $(CURVES)/wake
+	signoff sim signoff/lockin.toml chain_low_range --corner tt --out $(CURVES)/wake
 	@echo "commit $(RUN_COMMIT), make wake-curve" > $(CURVES)/wake/run.txt
 
 # gain against tone delay at tt, kept for the curves

@@ -37,7 +37,7 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-save v(outp) v(outn) v(ready) v(xdut.xcore.p) v(xdut.xcore.vmid) v(xdut.xcore.xpre.inn) v(xdut.xcore.xpre.inp)
+save v(outp) v(outn) v(xdut.xcore.p) v(xdut.xcore.vmid) v(xdut.xcore.xpre.inn) v(xdut.xcore.xpre.inp)
 * Relax the tolerance for this long transient to save 20 to 50 % of its CPU time.
 * Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
 option reltol=1e-3
@@ -60,11 +60,8 @@ let preamp_inn_err_mv = 1000 * inn_avg
 let preamp_inp_err_mv = 1000 * inp_avg
 print preamp_out_err_mv preamp_inn_err_mv preamp_inp_err_mv
 
-* conversion gain 1.5 ms after release, with the waveform kept for the datasheet
+* conversion gain 1.5 ms after release
 let vdiff = v(outp) - v(outn)
-set wr_singlescale
-set wr_vecnames
-wrdata wake.txt vdiff v(ready)
 meas tran d_end avg vdiff from=1.70m to=1.71m
 meas tran d_prev avg vdiff from=1.60m to=1.61m
 if abs(d_end - d_prev) < 0.005 * abs(d_end)

@@ -284,8 +284,10 @@ def plot_noise_record(runs, model, out, given):
 
 def plot_wake(runs, model, out, given):
     folder = runs / "wake"
-    time, vdiff, ready = read_named_wrdata(folder / "spec" / "wake" / "tt" / "wake.txt", ["time", "vdiff", "v(ready)"])
-    caption = f"extracted filter, bias bank and buffers with schematic preamplifier and mixer, at tt; {run_text(folder, given.get('wake'))}"
+    wave = folder / "spec" / "chain_low_range" / "tt" / "chain_low_range.txt"
+    time, vdiff, ready = read_named_wrdata(wave, ["time", "vdiff", "v(ready)"])
+    caption = ("wake with range low, 2 mV tone, extracted filter, bias bank and buffers with schematic "
+               f"preamplifier and mixer, at tt; {run_text(folder, given.get('wake'))}")
     fig, (upper, lower) = figure(rows=2)
     upper.plot(time * 1e3, vdiff * 1e3, color="C0")
     upper.set_ylabel("outp - outn (mV)")

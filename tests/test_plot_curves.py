@@ -26,7 +26,7 @@ def test_a_missing_or_garbled_csv_fails(name):
 
 
 def test_named_wrdata_columns_come_back_in_the_order_asked():
-    ready, time = plot_curves.read_named_wrdata(RUNS / "wake/spec/wake/tt/wake.txt", ["v(ready)", "time"])
+    ready, time = plot_curves.read_named_wrdata(RUNS / "wake/spec/chain_low_range/tt/chain_low_range.txt", ["v(ready)", "time"])
     assert len(time) == 61 and time[-1] == pytest.approx(3e-3)
     assert ready[0] == 0 and ready[-1] == 1.2
 

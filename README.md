@@ -210,6 +210,8 @@ You need ngspice, xschem, Magic, KLayout's Python module, the IHP SG13G2 PDK und
 | `make cpu-time` | CPU time of each whole-chain bench at tt |
 | `make ctrl` | the controller through the OpenROAD flow, its gate-level testbench and its d_cosim views |
 | `make ctrl-cosim` | the controller alone in d_cosim with its output buffers as transistors, at tt |
+| `make wake-5mv`, `make wake-offset`, `make chain-low-range` | the controller's recorded runs in the chain (doc/controller_runs.md) |
+| `make model-records` | the model's block runs at tt and its long records: low-range step, ten seconds of noise, bias loop, gain against tone delay (doc/model_records.md) |
 | `make symbol` | netlists the example around the `lockin` symbol and checks the symbol's pins against the subcircuit |
 | `make lpf-response`, `make amplitude`, `make phase-curve`, `make wake-curve` | the runs behind the datasheet's curves, at tt, into build/curves |
 | `make curves` | plots those runs and the model's records into doc/img |
@@ -219,6 +221,7 @@ You need ngspice, xschem, Magic, KLayout's Python module, the IHP SG13G2 PDK und
 | folder | contents |
 |---|---|
 | rtl/, tb/, flow/ | the settle controller, its self-checking testbench and its flow configuration |
+| model/ | the Python model of the chain, its block decks and its long records |
 | design/ | leaf schematics (xschem), the drawn cells' Magic scripts (`lpf_layout.tcl` and so on), `lockin_core.spice` and `lockin.spice`, the `lockin` symbol and its example schematic |
 | benches/ | one ngspice deck a bench |
 | scripts/ | measurement scripts shared by the benches |
