@@ -347,3 +347,10 @@ clock edges.
 maximum step changed nothing. A truncation-error factor of 20 instead of 7 took the
 runs to 87 to 91 s and moved two mismatch samples by 0.006 mV and 0.0006 mV
 input-referred.
+
+**The operating point of a `lockin` deck converges only for some optran steps.** With
+pd low at the operating point, the transient operating point in 1 us steps collapsed in
+`chain` at ff_hot, and in 100 ns steps it collapsed in `chain_low_range` at tt, while
+the other step converged in each. Each deck keeps the step that converged in its own
+runs. A deck with the controller cannot retry within one ngspice session, so a
+changed circuit can need the other step.
