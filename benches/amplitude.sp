@@ -20,7 +20,7 @@ option reltol=1e-3
 set xtrtol=7
 
 * operating point as in the chain bench
-optran 0 0 0 100n 1m 0
+optran 0 0 0 300n 1m 0
 tran 10n 1.52m 0 200n
 
 * conversion gain, once settled

@@ -18,10 +18,11 @@ option reltol=1e-3
 * controller's XSPICE devices.
 set xtrtol=7
 
-* The operating point is a 1 ms transient with the sources held, pd low and the
-* controller's lines at their reset levels; pd then rises at 10 ns. Steps of 100 ns
-* let it converge at ff_hot, where 1 us steps collapse.
-optran 0 0 0 100n 1m 0
+* The operating point is a 1 ms transient with the sources held, pd low, the
+* preamplifier's reset open with pd and the controller's other lines at their reset
+* levels; pd then rises at 10 ns. Steps of 300 ns
+* converge at every corner, where 1 us and 100 ns steps each collapse at one of them.
+optran 0 0 0 300n 1m 0
 tran 10n 1.52m 0 200n
 
 * conversion gain, once settled

@@ -18,7 +18,7 @@ option reltol=1e-3
 * Keep the usual truncation-error factor, which ngspice would lower to 1 for the
 * controller's XSPICE devices.
 set xtrtol=7
-optran 0 0 0 1u 1m 0
+optran 0 0 0 300n 1m 0
 tran 10n 3.9m 0 200n
 let vdiff = v(outp) - v(outn)
 wrdata chain_low_range.txt vdiff v(ready) v(vdd)

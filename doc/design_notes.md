@@ -350,7 +350,7 @@ input-referred.
 
 **The operating point of a `lockin` deck converges only for some optran steps.** With
 pd low at the operating point, the transient operating point in 1 us steps collapsed in
-`chain` at ff_hot, and in 100 ns steps it collapsed in `chain_low_range` at tt, while
-the other step converged in each. Each deck keeps the step that converged in its own
-runs. A deck with the controller cannot retry within one ngspice session, so a
-changed circuit can need the other step.
+`chain` at tt and ff_hot, and in 100 ns steps at tt once the preamplifier's reset
+opened with pd, while 300 ns steps converged at tt, ss_cold and ff_hot. The decks with
+the controller use 300 ns. A deck with the controller cannot retry within one ngspice
+session, so a changed circuit can need another step.
