@@ -205,8 +205,9 @@ controller. That reading added nine cases.
      - The hold reset line of the mixer is a third input of each phase's NAND, so both
        switches stay open while the hold nodes are reset, and the follower sees no path
        to vmid.
-     - ``make wake-offset`` runs a wake with an OTA offset inserted
-       (doc/controller_runs.md).
+     - ``make wake-offset`` runs a wake with 10 mV inserted at an input device: the
+       output moves by 1.16 times the offset just after the follower, against 45 with
+       no follower (doc/controller_runs.md).
    * - R17
      - The controller cannot drive the cells as built: the resets come from pd inside
        ``bias``, and pbias is pulled to vdd whenever the resets are closed.

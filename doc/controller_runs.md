@@ -85,28 +85,28 @@ the non-inverting side. The difference of the two runs over the offset is the of
 gain to each node. "Just after the follower" is the mean from 1 to 2 us after `fol`
 falls (265 us), before the re-centring has moved the output.
 
-| figure at tt | without offset | with 10 mV | difference over the offset |
-|---|---|---|---|
-| preamplifier output from vmid just after the follower, mV | -93.1 | -44.8 | 4.83 |
-| preamplifier output from vmid 0.2 ms after the release, mV | -16.7 | 32.0 | 4.87 |
-| non-inverting input from vmid 0.2 ms after the release, mV | -10.7 | 24.1 | 3.48 |
-| gain 1.5 ms after the release | 40.40 | 40.37 | |
+The first run of the bench, on the controller of commit bc2cc8b, found that the
+follower stored only part of the offset. There the preamplifier's reset was held
+through the synchroniser's two cycles, from the fall of pd until the synchronised
+release (210 to 225 us), while the preamplifier was already biased. The offset then
+drove the OTA's output current into vmid's 1.5 MOhm source, and a copy of the deck that
+saved vmid showed it rising by 73 mV in those 15 us. The follower phase stored `inp` at
+the displaced vmid, and when the hold resets opened vmid returned within a microsecond,
+leaving `inp` and the output about 35 mV high. The controller now opens the
+preamplifier's reset with pd itself (commit 32b18b6), and the follower then stores
+the offset.
 
-The runs without and with the offset took 280 s and 222 s of CPU time, and the whole
-command 505 s.
+| figure at tt | without offset | with 10 mV | difference over the offset, now | the same, bc2cc8b |
+|---|---|---|---|---|
+| preamplifier output from vmid just after the follower, mV | -93.1 | -81.5 | 1.16 | 4.83 |
+| preamplifier output from vmid 0.2 ms after the release, mV | -16.8 | -3.4 | 1.34 | 4.87 |
+| non-inverting input from vmid 0.2 ms after the release, mV | -10.7 | -10.7 | 0.0005 | 3.48 |
+| gain 1.5 ms after the release | 40.36 | 40.38 | | |
 
-The follower keeps the offset from being multiplied by 45, but the output still moves by
-4.8 times the offset, against 1 for a stored offset. The cause is the two cycles of the
-synchroniser. From the fall of pd until `prst` opens (210 to 225 us) the preamplifier is
-already biased while `prst` ties its output and inverting input to vmid and `fol` ties
-its non-inverting input there too. The offset then drives the OTA's output current into
-vmid's 1.5 MOhm source, and a copy of the deck that saved vmid shows it rising by 73 mV
-in those 15 us. The follower phase stores `inp` at the displaced vmid, and when the hold
-resets open vmid returns within a microsecond, leaving `inp` and the output about 35 mV
-high. In a scratch copy of the deck with the preamplifier's reset driven from pd itself
-(released with pd), the offset's gain was 1.16 just after the follower and 1.34 at 0.2
-ms. The reset of the preamplifier should therefore open with pd, or the preamplifier
-should stay unbiased until `prst` opens.
+The figures without and with the offset come from `make wake-offset` on commit
+32b18b6 (extracted core, tt). The output now moves by 1.16 times the offset just after
+the follower, against 1 for a perfectly stored offset and 45 for none, and the
+non-inverting input no longer moves with it.
 
 Without an offset the output is -93 mV from vmid just after the follower because `fol`
 falls on the clock edge where the tone rises. Cin stores the low level of the tone, so

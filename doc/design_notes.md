@@ -320,6 +320,14 @@ the stack's gate area, and the symmetric path with its transmission gate shows t
 step (from +3.1 to -3.3 mV at tt with 2 mV). It is left as it is, because it is common
 to both paths and decays with the high-pass time constant.
 
+**The follower stored only part of the OTA offset.** The preamplifier's reset was at
+first held through the synchroniser's two cycles, while pd had already biased the
+preamplifier. The OTA's offset then drove its output current into vmid's 1.5 MOhm
+source through the reset, vmid rose by 73 mV in 15 us, and the follower stored the
+non-inverting input at the displaced vmid. With 10 mV inserted at an input device the
+output moved by 4.8 times the offset (make wake-offset, tt). The controller now opens
+the preamplifier's reset with pd itself, and the factor is 1.16.
+
 **The controller's logic cannot run twice in one session.** After `reset` the d_cosim
 instance reports that its VVP simulation has already run. The `chain` bench therefore
 runs its antiphase case in the same transient, after a 20 us pd pulse at 1.52 ms that
