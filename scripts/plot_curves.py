@@ -286,8 +286,7 @@ def plot_wake(runs, model, out, given):
     folder = runs / "wake"
     wave = folder / "spec" / "chain_low_range" / "tt" / "chain_low_range.txt"
     time, vdiff, ready = read_named_wrdata(wave, ["time", "vdiff", "v(ready)"])
-    caption = ("wake with range low, 2 mV tone, extracted filter, bias bank and buffers with schematic "
-               f"preamplifier and mixer, at tt; {run_text(folder, given.get('wake'))}")
+    caption = f"wake, range low, 2 mV, extracted core at tt; {run_text(folder, given.get('wake'))}"
     fig, (upper, lower) = figure(rows=2)
     upper.plot(time * 1e3, vdiff * 1e3, color="C0")
     upper.set_ylabel("outp - outn (mV)")

@@ -20,8 +20,10 @@ bank and the buffers from their extracted layouts. The corners are tt (1.2 V, 27
 ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). The CPU time is the user time
 of the `signoff sim` command, with ngspice on one thread while other simulations shared
 the machine. The figures come from `signoff sim signoff/lockin.toml BENCH --corner
-CORNER`, the command that each make target runs, with the circuits and the `wake` deck
-of commit bc2cc8b.
+CORNER`, the command that each make target runs. The `wake_5mv` figures come from the
+circuits and the `wake` deck of commit bc2cc8b, the `wake_offset` figures from commit
+32b18b6 (with the first run on bc2cc8b beside them), and the `chain_low_range`
+figures from commit 4828f63.
 
 ## How the benches are built
 
@@ -136,16 +138,16 @@ over the 100 us before `ready`.
 | low-range bandwidth of the filter block (`lpf_ac`), Hz | 43.13 |
 | low-range time constant, ms | 3.69 |
 | `ready` after the fall of pd, ms | 2.575 |
-| gain at the switch | 40.45 |
-| output step at the switch, mV | 0.074 |
-| output drift from the switch to the end of the run (1.3 ms), mV | 0.029 |
-| rms residual of the fit, uV | 0.056 |
-| low-to-high conversion-gain ratio (0.98 to 1.02) | 0.9990 |
+| gain at the switch | 40.43 |
+| output step at the switch, mV | 0.075 |
+| output drift from the switch to the end of the run (1.3 ms), mV | 0.040 |
+| rms residual of the fit, uV | 0.060 |
+| low-to-high conversion-gain ratio (0.98 to 1.02) | 0.9995 |
 | filter DC gain, low over high range (`lpf_ac` block) | 1.0000 |
 
-The command took 616 s of CPU time, 606 s of it in the `lockin` transient.
+The command took 598 s of CPU time (616 s on bc2cc8b, where the ratio was 0.9990).
 
-The same deck run at the configured tolerance (reltol 1e-4 instead of 1e-3, by ngspice
-on the bench's own deck outside signoff) gave a ratio of 0.9993, a gain of 40.48 and a
+On bc2cc8b the same deck run at the configured tolerance (reltol 1e-4 instead of 1e-3,
+by ngspice on the bench's own deck outside signoff) gave a ratio of 0.9993, a gain of 40.48 and a
 step of 0.077 mV, in 1017 s of CPU time. The ratio is therefore 0.999 to within the
 tolerance's 0.0003.

@@ -158,17 +158,34 @@ The conversion gain against the tone's amplitude on the high range, at tt. It ri
 from 39.99 at 0.5 mV to 40.64 at 5 mV, so the output is linear in the tone to within
 1.6 % over the input range. These gains come from `make amplitude` on commit f5718c0,
 with the filter, the bias bank and the buffers extracted and the preamplifier and the
-mixer as schematics. Its 2 mV run gives 40.15, as the `chain` bench does.
+mixer as schematics, before the settle controller joined `lockin`. Its 2 mV run gave
+40.15, as the `chain` bench did then (40.40 with the controller).
 
-The following curves are pending. Each one is drawn by `make curves` once its run
-exists.
+![Gain against tone delay](img/gain_delay.png)
 
-| curve | run that will make it |
-|---|---|
-| gain against tone delay, model and transistors | `make model-records` and `make phase-curve` |
-| low-range step response | `make model-records` |
-| output noise spectrum and ten-second record | `make model-records` |
-| a wake, `outp - outn` and `ready` against time | `make wake-curve`, once the wake bench writes wake.csv |
+The conversion gain against the tone's delay after `clk` over a whole period, from the
+model (line) and from the `phase` bench's transistor runs (points) at tt. The model's
+window inside 37 to 43 reaches 555 ns late against about 500 ns on transistors (see
+doc/model_records.md).
+
+![Low-range step](img/step_low.png)
+
+The differential output after a 2 mV and a 5 mV tone is switched on with the filters
+at rest on the low range (model, tt). It settles to 1 % in 17.5 ms at 2 mV and 19.2 ms
+at 5 mV, where the filters slew.
+
+![Output noise spectrum](img/noise_spectrum.png) ![Output noise record](img/noise_record.png)
+
+The output noise on the low range: the spectrum of a ten-second record from a fixed
+seed against its density, and the record itself (model, tt). Its rms is 87.8 uV, 0.93
+of the `noise` row's estimate times the conversion gain.
+
+![A wake](img/wake.png)
+
+A wake with `range` low and a 2 mV tone (extracted core, tt). `ready` rises 2.575 ms
+after the release of `pd`, when the controller hands the filters to the low range. The
+output moved by 0.04 mV in the 1.3 ms after that, which puts the low-to-high gain ratio
+at 0.9995 (`make chain-low-range`).
 
 ## Layout
 
