@@ -126,14 +126,20 @@ def last_period(t, values, end, samples=10000):
     return [np.interp(grid, t, v) for v in values]
 
 
-def gain_blocks(folder, header, netlist):
-    """Preamplifier, track-and-hold, filter and buffer parameters from their decks."""
+def run_all(decks, folder, header, netlist):
+    """The figures of the decks, run in turn in the folder."""
     found = {}
-    for deck in GAIN_DECKS:
+    for deck in decks:
         try:
             found.update(figures(run_decks.run(deck, folder, header, netlist)))
         except run_decks.DeckError as problem:
             raise BlockError(str(problem)) from None
+    return found
+
+
+def gain_blocks(folder, header, netlist):
+    """Preamplifier, track-and-hold, filter and buffer parameters from their decks."""
+    found = run_all(GAIN_DECKS, folder, header, netlist)
 
     # read the preamplifier's gain, corners and step
     gain, gain_100k, hp, upper = need(found, ["preamp_gain", "preamp_gain_100k", "preamp_hp_hz", "preamp_upper_hz"], "preamp")
@@ -186,12 +192,7 @@ def gain_blocks(folder, header, netlist):
 
 def noise_blocks(folder, header, netlist):
     """Noise densities of the noise bench's decks and the noise row's estimate."""
-    found = {}
-    for deck in NOISE_DECKS:
-        try:
-            found.update(figures(run_decks.run(deck, folder, header, netlist)))
-        except run_decks.DeckError as problem:
-            raise BlockError(str(problem)) from None
+    found = run_all(NOISE_DECKS, folder, header, netlist)
     try:
         estimate = noise_fold.input_uv(folder)
         densities = {key: noise_fold.read_wrdata(Path(folder) / name) for key, name in NOISE_FILES.items()}
