@@ -38,9 +38,10 @@ cloadn outn 0 1p
 
 .control
 save v(outp) v(outn) v(xdut.xcore.p) v(xdut.xcore.vmid) v(xdut.xcore.xpre.inn) v(xdut.xcore.xpre.inp)
-* Relax the tolerance for this long transient to save 20 to 50 % of its CPU time.
-* Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
-option reltol=1e-3
+* Relax the tolerance for this long transient to save CPU time. At reltol 1e-3 the
+* time step collapsed 3.8 us after the release at ss_cold, and 5e-4 runs through at
+* about the same cost.
+option reltol=5e-4
 * Keep the usual truncation-error factor, which ngspice would lower to 1 for the
 * controller's XSPICE devices.
 set xtrtol=7

@@ -362,3 +362,10 @@ pd low at the operating point, the transient operating point in 1 us steps colla
 opened with pd, while 300 ns steps converged at tt, ss_cold and ff_hot. The decks with
 the controller use 300 ns. A deck with the controller cannot retry within one ngspice
 session, so a changed circuit can need another step.
+
+**The wake's time step collapsed at ss_cold once the preamplifier's reset opened with
+pd.** In the clean-clone CI run of commit 4828f63 the `wake` run at ss_cold stopped
+with "timestep too small" 3.8 us after the release, at reltol 1e-3. The same deck ran
+through at ss_cold at reltol 5e-4 (245 s of CPU), at 1e-4 (299 s), with trtol left at
+1 (255 s) and with a 50 ns maximum step (304 s), and gave a gain of 40.49 to 40.53 in
+every case. `wake` now runs at reltol 5e-4.
