@@ -249,7 +249,9 @@ controller. That reading added nine cases.
      - A gate bias of its own cannot saturate MN1 at ff_hot, because MN3's gate sits on
        MN1's drain (see the design notes). MN3 and MN4 are thick-oxide devices instead,
        whose larger VGS leaves MN1 at least 84 mV above its saturation voltage. The
-       start offset is left to the settle controller's follower and re-centring.
+       start offset is removed by the settle controller's follower and re-centring:
+       0.2 ms after a wake the preamplifier output is 17 mV from vmid at tt, against
+       122 mV before the controller.
      - ``stability`` prints ``preamp_vds_margin_mv`` at every corner (99.7, 83.8 and
        93.9 mV) with the loop gain, and ``noise`` prints ``preamp_noise_nv``; ``wake``
        prints the preamplifier output's error from vmid 0.2 ms after release.
