@@ -37,6 +37,9 @@ ROWS = (
     ("model_gain", "model against transistors, conversion gain"),
 )
 
+# rows whose figure is the model's own, shown in the model column alone
+MODEL_ROWS = {"model_gain"}
+
 # significant digits where four hide the figure
 DIGITS = {"range_gain_match": 5}
 
@@ -212,7 +215,7 @@ def table(specs, corners, sources, runs):
         for label in LABELS:
             if label not in sources:
                 cells.append("pending")
-            elif row not in sources[label]:
+            elif row not in sources[label] or (row in MODEL_ROWS) != (label == "model"):
                 cells.append("none")
             else:
                 text = cell_text(row, spec, sources[label][row], slots, label)

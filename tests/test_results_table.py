@@ -51,6 +51,20 @@ def test_known_values_give_known_cells(specs):
     assert "| model | pending, no run yet |" in text
 
 
+def test_the_model_row_stands_in_the_model_column_alone(specs, tmp_path):
+    rows, corners = specs
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "values.csv").read_text().rstrip("\n") + "\n"
+                      "model_gain,tt,0.33,%,schematic\nmodel_gain,ss_cold,0.3681,%,schematic\n"
+                      "model_gain,ff_hot,-0.3286,%,schematic\n")
+    figures = results_table.read_values(values)
+    sources = {"extracted": figures, "model": figures}
+    text = results_table.table(rows, corners, sources, {})
+    assert "| none | 0.33 / **0.3681** / -0.3286 |" in row_line(text, "model against transistors")
+    gain = row_line(text, "conversion gain, 2 mV, high range, V/V")
+    assert gain.endswith("| 40.15 / **40.39** / 39.85† | none |")
+
+
 @pytest.mark.parametrize("values", [[40.15, 40.39, 39.85], [39.85, 40.39, 40.15], [40.39, 39.85, 40.15]])
 def test_worst_of_a_window_in_any_order(values, specs):
     spec = specs[0]["gain"]
