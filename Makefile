@@ -233,3 +233,16 @@ wake-offset: netlists layouts ctrl
 chain-low-range: netlists layouts ctrl
 	/usr/bin/time -f "chain_low_range tt: %U s user, %S s sys, %e s wall" \
 	  signoff sim signoff/lockin.toml chain_low_range --corner tt --out build/sim/chain_low_range
+
+# Results tables of the README and the datasheet from a signoff run of lockin.toml
+# (extracted, and the model's own row) and the short benches on schematics.
+RESULTS_RUN ?= build/signoff/lockin
+RESULTS_RUN_TEXT ?= commit $(RUN_COMMIT), `signoff run signoff/lockin.toml`
+SCHEMATIC_RUN_TEXT ?= commit $(RUN_COMMIT), `signoff sim signoff/lockin.toml lpf_ac noise stability --schematic`
+.PHONY: results
+results:
+	$(PYTHON) scripts/results_table.py \
+	  --source schematic build/curves/schematic "$(SCHEMATIC_RUN_TEXT)" \
+	  --source extracted $(RESULTS_RUN) "$(RESULTS_RUN_TEXT)" \
+	  --source model $(RESULTS_RUN) "$(RESULTS_RUN_TEXT)" \
+	  README.md doc/datasheet.md
