@@ -242,7 +242,7 @@ SCHEMATIC_RUN_TEXT ?= commit $(RUN_COMMIT), `signoff sim signoff/lockin.toml lpf
 .PHONY: results
 results:
 	$(PYTHON) scripts/results_table.py \
-	  --source schematic build/curves/schematic "$(SCHEMATIC_RUN_TEXT)" \
-	  --source extracted $(RESULTS_RUN) "$(RESULTS_RUN_TEXT)" \
-	  --source model $(RESULTS_RUN) "$(RESULTS_RUN_TEXT)" \
+	  --source schematic build/curves/schematic '$(SCHEMATIC_RUN_TEXT)' \
+	  --source extracted $(RESULTS_RUN) '$(RESULTS_RUN_TEXT)' \
+	  --source model $(RESULTS_RUN) '$(RESULTS_RUN_TEXT)' \
 	  README.md doc/datasheet.md
