@@ -2,15 +2,16 @@ CPU time
 ========
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit
-``3179c30`` on an 8-core machine, with an empty HOME. The whole run took 26.0 minutes
-of wall time and 180.5 minutes of CPU time (user time of ``.ci/run`` and everything it
+``48ed8f5`` on an 8-core machine, with an empty HOME. The whole run took 24.2 minutes
+of wall time and 161.7 minutes of CPU time (user time of ``.ci/run`` and everything it
 started). Every ngspice run is one thread, and signoff starts no more runs at a time
-than there are cores, so the time of a run is the span from its first file being
-written to its last file being closed, read from its run folder under
-``build/signoff/lockin/spec``. The filter, the bias bank and the buffers are simulated
-from their extracted layouts. ``signoff run signoff/core.toml`` (DRC, LVS, extraction,
-``lpf_ac`` on the drawn cells and the layout fault) took under a minute of wall time
-before it.
+than there are cores. The time of a plain deck's run is the span from its deck to its
+log in its run folder under ``build/signoff/lockin/spec``, and that of a command
+bench's run the span of its command log. The filter, the bias bank and the buffers
+are simulated from their extracted layouts, and in ``chain`` and ``wake`` the settle
+controller's gates run in d_cosim with its ten output buffers as transistors.
+``signoff run signoff/core.toml`` (DRC, LVS, extraction, ``lpf_ac`` on the drawn cells
+and the layout fault) and the controller's flow in ``make ctrl`` ran before it.
 
 .. list-table::
    :header-rows: 1
@@ -21,71 +22,129 @@ before it.
      - Time a run
      - Runs in CI
      - CI total
+   * - ``offset``
+     - ``lockin_core``, no tone, control lines from sources
+     - 1.02 ms
+     - 76 to 253 s, median 97 s (7 runs at 27 C rerun at reltol 1e-4 after a step collapse)
+     - 60 (30 samples at 27 C and at 70 C)
+     - 107.3 min
    * - ``chain``
-     - ``lockin``, two transients (2 mV in phase and in antiphase)
-     - 2 x 1.52 ms
-     - 6.3 to 6.5 min
+     - ``lockin``, 2 mV in phase, a 20 us pd pulse, then in antiphase
+     - 3.06 ms
+     - 7.0 to 8.2 min
      - 3 (one a corner)
-     - 19.3 min
+     - 22.4 min
    * - ``wake``
      - ``lockin`` from a supply ramp
      - 1.71 ms
-     - 3.7 to 4.0 min
+     - 4.2 to 4.8 min
      - 3
-     - 11.6 min
-   * - ``offset``
-     - ``lockin_core``, no tone
-     - 1.02 ms
-     - 104 to 357 s, median 137 s (two runs rerun at reltol 1e-4)
-     - 60 (30 samples at 27 C and at 70 C)
-     - 141.6 min
+     - 13.5 min
+   * - ``model``
+     - block decks, the Python model, then ``lockin_core`` for 1.52 ms
+     - 1.52 ms and block runs
+     - 3.0 to 3.4 min
+     - 3
+     - 9.4 min
    * - ``clk_start``
      - ``lockin_core``, two starts
      - 2 x 1.02 ms
-     - 4.3 min
+     - 3.8 min
      - 1
-     - 4.3 min
+     - 3.8 min
+   * - ``logic_flow``
+     - the kit's OpenROAD flow on ``settle_ctrl``, then one timing session a corner
+     - none
+     - 1.7 min (110.8 s of CPU as the script reports)
+     - 1
+     - 1.7 min
    * - ``lpf_ac``
      - one filter, .ac and .dc
      - none
-     - 2 to 4 s
+     - 2 s
      - 33
-     - 1.5 min
+     - 1.0 min
    * - ``noise``
      - a 5 ms held-state transient, then .noise and .ac decks
      - 5 ms (held state)
-     - 7 to 11 s
+     - 6 to 7 s
      - 3
-     - 0.4 min
+     - 0.3 min
    * - ``stability``
      - a 5 ms held-state transient and three .ac decks
      - 5 ms (held state)
-     - 9 to 10 s
+     - 6 to 8 s
      - 3
-     - 0.5 min
-   * - ``chain_5mv``
+     - 0.3 min
+   * - ``logic_tb``
+     - the controller's RTL in Icarus with its self-checking testbench
+     - 2.9 ms of logic
+     - 1 s
+     - 1
+     - under 0.1 min
+
+The faults group reran ``stability`` twice and ``logic_tb`` once in 23 s. The offset
+samples are two thirds of the CPU time. The long transients run at reltol 1e-3
+(``wake`` at 5e-4), the offset runs also at a truncation-error factor of 20, and an
+offset run whose time step collapses is run again at 1e-4 (see the design notes). A
+transient of ``lockin`` takes about 1.5 times as long with every core busy as with
+three runs on the machine, so plan with the CI figures above. The whole run leaves
+38.3 CPU-minutes of the 200-minute budget, so a 2-core machine would need about 81
+minutes. ``make cpu-time`` repeats the whole-chain benches at tt one after another.
+
+Runs outside CI
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (make target)
+     - Circuit
+     - Simulated time
+     - Time a run
+     - Source of the time
+   * - ``chain_5mv`` (``make chain-5mv``)
      - ``lockin`` at 5 mV
      - 1.52 ms
-     - 3.0 to 3.6 min (``make chain-5mv``, three corners at once beside other runs)
-     - 0
-     - none
-   * - ``pd_pulse``
-     - ``lockin`` with a power-down pulse
+     - 3.6 and 3.7 min at tt and ff_hot
+     - commit 0dd98fd, beside five other runs
+   * - ``pd_pulse`` (``make pd-pulse``)
+     - ``lockin`` with a 100 us power-down pulse
      - 2.1 ms
-     - 4.2 min (``make pd-pulse`` beside other runs)
-     - 0
-     - none
-   * - ``phase``
-     - ``lockin`` at six tone delays, then a quarter period late
+     - 4.6 min
+     - commit 0dd98fd, beside five other runs
+   * - ``phase`` (``make phase-curve``)
+     - ``lockin_core`` at six tone delays, then a quarter period late
      - 6 x 1.52 ms and 2.52 ms
-     - 28.2 min (``make phase`` beside other runs)
-     - 0
+     - 29.1 min
+     - commit 9bdd6b9, user time of the make target
+   * - ``wake_5mv`` (``make wake-5mv``)
+     - the ``wake`` deck at 5 mV
+     - 1.71 ms
+     - 4.2 to 5.0 min
+     - commit bc2cc8b, user time of each corner
+   * - ``wake_offset`` (``make wake-offset``)
+     - two wakes, without and with 10 mV at an input device
+     - 2 x 1.71 ms
+     - 3.6 and 3.9 min
+     - commit 32b18b6, as the script reports
+   * - ``chain_low_range`` (``make chain-low-range``)
+     - ``lpf_ac``, then ``lockin`` on the low range past ``ready``
+     - 3.9 ms
+     - 10.0 min
+     - commit 4828f63, user time of the make target
+   * - ``model_blocks`` (``make model-blocks``)
+     - the model's block decks and the noise decks at tt
+     - block runs
+     - 46 s
+     - commit bef5b75, user time of the make target
+   * - ``ctrl_cosim`` (``make ctrl-cosim``)
+     - the controller alone in d_cosim, its buffers as transistors
+     - 2.7 ms
+     - 25 s
+     - commit 9951756, user time of the make target
+   * - ``lpf_response`` (``make lpf-response``)
+     - one filter, .ac on both ranges
      - none
-
-The offset samples are four fifths of the CPU time. The long transients run at
-reltol 1e-3 and with a 200 ns maximum step, and an offset run whose time step
-collapses at that tolerance is run again at 1e-4 (see the design notes). A transient
-of ``lockin`` takes about 1.5 times as long with every core busy as with three runs on
-the machine, so plan with the CI figures above. The whole run leaves 19.5 CPU-minutes
-of the 200-minute budget. ``make cpu-time`` repeats the whole-chain benches at tt one
-after another.
+     - 10 s
+     - commit 0dd98fd

@@ -369,3 +369,8 @@ with "timestep too small" 3.8 us after the release, at reltol 1e-3. The same dec
 through at ss_cold at reltol 5e-4 (245 s of CPU), at 1e-4 (299 s), with trtol left at
 1 (255 s) and with a 50 ns maximum step (304 s), and gave a gain of 40.49 to 40.53 in
 every case. `wake` now runs at reltol 5e-4.
+
+**The 5 mV chain loses its time step at ss_cold.** With the controller in `lockin`,
+`make chain-5mv` at ss_cold stopped with "timestep too small" at 0.76 ms at reltol
+1e-3, and at 0.34 ms (node iref) at 5e-4, while tt and ff_hot ran through. It is not
+mended yet and stands on the pending list.
