@@ -1,10 +1,11 @@
 """Offsets of the chain."""
 
-# Input-referred offset of the offset row at 27 C in the clean-clone CI run, 30 samples
-# at tt with the filter, bias bank and buffers extracted: mean -/+ 3 sigma of -0.503 to
-# 0.494 mV. The model has no mismatch of its own, so it takes the row's figure.
-ROW_LOW_MV = -0.503
-ROW_HIGH_MV = 0.494
+# Input-referred offset of the offset row at 27 C in the clean-clone CI run of commit
+# 48ed8f5, 30 samples at tt with the filter, bias bank and buffers extracted: mean -/+
+# 3 sigma of -0.302 to 0.303 mV. The model has no mismatch of its own, so it takes the
+# row's figure.
+ROW_LOW_MV = -0.302
+ROW_HIGH_MV = 0.303
 
 
 def from_row(low_mv=ROW_LOW_MV, high_mv=ROW_HIGH_MV):

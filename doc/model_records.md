@@ -72,7 +72,8 @@ corner.
 `make model-records` runs the block decks at tt (`make model-blocks`, which you can point
 at another corner with `MODEL_CORNER=ss_cold`) and then each record. The records write
 their data to build/model and their figures to stdout. The figures below are from
-`make model-records` at tt.
+`make model-records` at tt on commit 3e004ea, and the bias loop from a rerun of its
+record (`python3 -m model.records loop`) with the offset of the CI run of 48ed8f5.
 
 ### Low-range step
 
@@ -132,18 +133,18 @@ vanishes. The tone's peak-to-peak amplitude is taken equal to the bias error ref
 to the input, and the integrator sets the loop's crossover to 1 Hz on the low range. The
 loop starts from a 2 mV error and runs on the noise record above (`make model-loop`,
 loop.csv). The model has no mismatch, so the offset is the offset row's
-mean -/+ 3 sigma at 27 C from the clean-clone CI run given under Results on the
-project's front page, -0.503 to 0.494 mV input-referred.
+mean -/+ 3 sigma at 27 C from the clean-clone CI run of commit 48ed8f5, -0.302 to 0.303
+mV input-referred.
 
 | case | residual bias error, uV | share of a 2 mV tone |
 |---|---|---|
-| offset at its mean (-4.5 uV) | 4.5 | 0.23 % |
-| mean + 3 sigma | -494.0 | -24.7 % |
-| mean - 3 sigma | 503.0 | 25.2 % |
+| offset at its mean (0.5 uV) | -0.49 | -0.025 % |
+| mean + 3 sigma | -303.0 | -15.1 % |
+| mean - 3 sigma | 302.0 | 15.1 % |
 | noise, rms over the last 5 s | 0.92 | 0.046 % |
 
 The loop settles from 2 mV to within 1 % in 0.71 s. Its zero crossing is the input
-offset with the opposite sign, so at 3 sigma the bias sits a quarter of a 2 mV tone's
+offset with the opposite sign, so at 3 sigma the bias sits 15 % of a 2 mV tone's
 worth away from null. The noise adds under 1 uV at a 1 Hz crossover.
 
 ### Gain against tone delay
