@@ -148,3 +148,8 @@ Runs outside CI
      - none
      - 10 s
      - commit 0dd98fd
+   * - ``amplitude`` (``make amplitude``)
+     - ``lockin`` at 0.5, 1, 2, 3 and 5 mV, one run each, two at a time
+     - 5 x 1.52 ms
+     - 952.5 s in all, about 3.2 min a run
+     - commit 0dd98fd, user time of the make target

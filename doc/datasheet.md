@@ -156,11 +156,11 @@ input at tt.
 ![Gain against tone amplitude](img/gain_amplitude.png)
 
 The conversion gain against the tone's amplitude on the high range, at tt. It rises
-from 39.99 at 0.5 mV to 40.64 at 5 mV, so the output is linear in the tone to within
-1.6 % over the input range. These gains come from `make amplitude` on commit f5718c0,
-with the filter, the bias bank and the buffers extracted and the preamplifier and the
-mixer as schematics, before the settle controller joined `lockin`. Its 2 mV run gave
-40.15, as the `chain` bench did then (40.40 with the controller).
+from 40.26 at 0.5 mV to 40.74 at 5 mV, so the output is linear in the tone to within
+1.2 % over the input range. These gains come from `make amplitude` on commit 0dd98fd,
+with the settle controller in `lockin`, the filter, the bias bank and the buffers
+extracted and the preamplifier and the mixer as schematics. Its 2 mV run gives 40.39,
+as the `chain` bench does.
 
 ![Gain against tone delay](img/gain_delay.png)
 
