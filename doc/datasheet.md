@@ -210,9 +210,8 @@ line.
 
 ## Simulation cost
 
-The CPU time of every whole-chain bench is listed in the [CPU time](cpu_time.rst)
-table. The runs behind the curves are not part of CI. `make amplitude`
-runs five transients of `lockin`, one for each tone amplitude and two at a time, and
-took 831 s of CPU time and 499 s of wall time at tt on commit f5718c0, with other
-simulations sharing the machine.
-`make lpf-response` took 10 s.
+The CPU time of every bench in CI and of the runs behind the curves is listed in the
+[CPU time](cpu_time.rst) table. The runs behind the curves are not part of CI.
+`make amplitude` runs five transients of `lockin`, one for each tone amplitude and two
+at a time, and took 952 s of CPU time and 576 s of wall time at tt on commit 0dd98fd,
+with other simulations sharing the machine. `make lpf-response` takes about 10 s.
