@@ -70,8 +70,11 @@ fail outright, minor where a budget or a target was wrong.
    * - R7
      - The NRZ loss is not 2 tau/T, so a model built on it reads 3 to 6 % low.
      - minor
-     - The model takes the NRZ factor from a block run at each corner.
-     - Not built yet: the ``model`` bench is on the pending list.
+     - The model takes the NRZ factor from a block run of the preamplifier, mixer and
+       filter inputs at each corner.
+     - ``model`` at every corner (row ``model_gain``: 0.33, 0.37 and 0.33 % in the CI
+       run of 48ed8f5); the model's tests include equal hold and output capacitance at
+       tau/T = 0.05.
    * - R8
      - At 3.8 uA the preamplifier's time constant with its real load is 0.42 to
        0.45 us, and 0.6 us with a second mixer.
@@ -107,9 +110,8 @@ fail outright, minor where a budget or a target was wrong.
        corner; the figures are in the README.
 
 A second reading of the plan against the specification added three cases. The first
-has been seen in simulation. The other two need the settle controller or a run that
-does not exist yet, so they stand on the pending list with the rule that each part
-must follow.
+has been seen in simulation. The other two needed the settle controller or a run that
+did not exist then, and came with the controller.
 
 .. list-table::
    :header-rows: 1
@@ -128,26 +130,28 @@ must follow.
      - serious
      - The settle controller's hold shorts the output to the inverting input, frees
        both from vmid and ties only the non-inverting input to vmid, so the offset is
-       stored on Cin. Not built yet; the rule is on the pending list.
+       stored on Cin. The preamplifier's reset opens with pd itself, so the biased OTA
+       never drives vmid through it before the follower.
      - ``wake`` prints the preamplifier's output error from vmid 0.2 ms after release
-       (168 mV at ff_hot with the present reset); a wake run with an inserted offset
-       comes with the controller.
+       (-16.7, -49.6 and -5.0 mV at tt, ss_cold and ff_hot); ``make wake-offset``
+       shows 1.16 times an inserted 10 mV offset at the output after the follower.
    * - S2
      - No transistor run covers the whole chain on the low range, and
        ``range_gain_ratio`` compares small-signal gains that are near 1 on both ranges,
        so a tracking spike rectified on the filter's tail node would go unseen.
      - minor
      - A run with range low that continues past the switch, deriving the
-       conversion-gain ratio from the output drift. Not built yet; on the pending list.
-     - The filter alone was checked with the spike train at every corner, with a
-       differential ratio of 0.997 to 1.002 between the ranges.
+       conversion-gain ratio from the output drift.
+     - ``make chain-low-range`` at tt: a ratio of 0.9995 after ``ready``. The filter
+       alone was checked with the spike train at every corner, with a differential
+       ratio of 0.997 to 1.002 between the ranges.
    * - S3
      - ``wake`` uses a 2 mV tone, which passes even if re-centring fails, while a
        5 mV tone would leave the filters' range.
      - minor
-     - Once the controller exists, ``wake`` also runs with a 5 mV tone at every corner,
-       with a row of its own. On the pending list.
-     - Not built yet.
+     - ``make wake-5mv`` runs ``wake`` with a 5 mV tone at every corner. It is not a
+       row in CI yet, for the CI time (pending as ``wake_5mv``).
+     - ``make wake-5mv``: 40.73, 40.87 and 40.34 at tt, ss_cold and ff_hot.
 
 The chain as first built was read again with its netlists, benches and a clean-clone
 CI run, together with the plans for the drawn core, the model and the settle
