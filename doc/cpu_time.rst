@@ -2,8 +2,8 @@ CPU time
 ========
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit
-``48ed8f5`` on an 8-core machine, with an empty HOME. The whole run took 24.2 minutes
-of wall time and 161.7 minutes of CPU time (user time of ``.ci/run`` and everything it
+``eafabdf`` on an 8-core machine, with an empty HOME. The whole run took 20.7 minutes
+of wall time and 137.2 minutes of CPU time (user time of ``.ci/run`` and everything it
 started). Every ngspice run is one thread, and signoff starts no more runs at a time
 than there are cores. The time of a plain deck's run is the span from its deck to its
 log in its run folder under ``build/signoff/lockin/spec``, and that of a command
@@ -11,7 +11,9 @@ bench's run the span of its command log. The filter, the bias bank and the buffe
 are simulated from their extracted layouts, and in ``chain`` and ``wake`` the settle
 controller's gates run in d_cosim with its ten output buffers as transistors.
 ``signoff run signoff/core.toml`` (DRC, LVS, extraction, ``lpf_ac`` on the drawn cells
-and the layout fault) and the controller's flow in ``make ctrl`` ran before it.
+and the layout fault) and the controller's flow in ``make ctrl`` ran before it. An
+earlier clean-clone run of commit ``48ed8f5``, with the same figures, took 24.2 minutes
+and 161.7 CPU-minutes while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -25,55 +27,55 @@ and the layout fault) and the controller's flow in ``make ctrl`` ran before it.
    * - ``offset``
      - ``lockin_core``, no tone, control lines from sources
      - 1.02 ms
-     - 76 to 253 s, median 97 s (7 runs at 27 C rerun at reltol 1e-4 after a step collapse)
+     - 59 to 190 s, median 76 s (7 runs at 27 C rerun at reltol 1e-4 after a step collapse)
      - 60 (30 samples at 27 C and at 70 C)
-     - 107.3 min
+     - 86.1 min
    * - ``chain``
      - ``lockin``, 2 mV in phase, a 20 us pd pulse, then in antiphase
      - 3.06 ms
-     - 7.0 to 8.2 min
+     - 6.4 to 7.0 min
      - 3 (one a corner)
-     - 22.4 min
+     - 19.8 min
    * - ``wake``
      - ``lockin`` from a supply ramp
      - 1.71 ms
-     - 4.2 to 4.8 min
+     - 4.1 to 4.3 min
      - 3
-     - 13.5 min
+     - 12.5 min
    * - ``model``
      - block decks, the Python model, then ``lockin_core`` for 1.52 ms
      - 1.52 ms and block runs
      - 3.0 to 3.4 min
      - 3
-     - 9.4 min
+     - 9.5 min
    * - ``clk_start``
      - ``lockin_core``, two starts
      - 2 x 1.02 ms
-     - 3.8 min
+     - 3.3 min
      - 1
-     - 3.8 min
+     - 3.3 min
    * - ``logic_flow``
      - the kit's OpenROAD flow on ``settle_ctrl``, then one timing session a corner
      - none
-     - 1.7 min (110.8 s of CPU as the script reports)
+     - 1.5 min (92.4 s of CPU as the script reports)
      - 1
-     - 1.7 min
+     - 1.5 min
    * - ``lpf_ac``
      - one filter, .ac and .dc
      - none
-     - 2 s
+     - 2 to 3 s
      - 33
-     - 1.0 min
+     - 1.2 min
    * - ``noise``
      - a 5 ms held-state transient, then .noise and .ac decks
      - 5 ms (held state)
-     - 6 to 7 s
+     - 6 to 9 s
      - 3
-     - 0.3 min
+     - 0.4 min
    * - ``stability``
      - a 5 ms held-state transient and three .ac decks
      - 5 ms (held state)
-     - 6 to 8 s
+     - 5 to 6 s
      - 3
      - 0.3 min
    * - ``logic_tb``
@@ -83,14 +85,18 @@ and the layout fault) and the controller's flow in ``make ctrl`` ran before it.
      - 1
      - under 0.1 min
 
-The faults group reran ``stability`` twice and ``logic_tb`` once in 23 s. The offset
+The faults group reran ``stability`` twice and ``logic_tb`` once in 21 s. The offset
 samples are two thirds of the CPU time. The long transients run at reltol 1e-3
 (``wake`` at 5e-4), the offset runs also at a truncation-error factor of 20, and an
 offset run whose time step collapses is run again at 1e-4 (see the design notes). A
 transient of ``lockin`` takes about 1.5 times as long with every core busy as with
 three runs on the machine, so plan with the CI figures above. The whole run leaves
-38.3 CPU-minutes of the 200-minute budget, so a 2-core machine would need about 81
+62.8 CPU-minutes of the 200-minute budget, so a 2-core machine would need about 70
 minutes. ``make cpu-time`` repeats the whole-chain benches at tt one after another.
+
+Without the controller (clean-clone CI of commit ``3179c30``) a ``chain`` run of two
+1.52 ms transients took 6.3 to 6.5 minutes and a ``wake`` run 3.7 to 4.0 minutes, with
+every core busy.
 
 Runs outside CI
 ---------------
