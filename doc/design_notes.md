@@ -374,3 +374,57 @@ every case. `wake` now runs at reltol 5e-4.
 `make chain-5mv` at ss_cold stopped with "timestep too small" at 0.76 ms at reltol
 1e-3, and at 0.34 ms (node iref) at 5e-4, while tt and ff_hot ran through. It is not
 mended yet and stands on the pending list.
+
+**The controller's logic saw some clock edges late in d_cosim.** With nothing but a
+resistor on the clk node, ngspice stepped over 15 of 270 clock edges in 20 ns steps in
+the controller's own deck, and `rcen` fell 21 ns late. Each input of the logic now
+carries its cell's pin capacitance from the Liberty data (4.9 fF on clk, 2.3 fF on pd
+and range), in `ctrl_cosim` and in `lockin`.
+
+**The flow's Liberty copy is an older revision.** The flow's copy of the cell library
+is revision 0.1.3 and the kit's 0.1.4. The hold slack at the fast corner is 0.1986 ns
+with the first and 0.1928 ns with the second, so the slack sessions read the kit's.
+
+**A testbench trial meant for the synchroniser phase started 269 cycles late.** Each
+trial of `logic_tb` is now labelled by the reference model's own cycle count, and the
+testbench fails unless every phase saw a pd glitch and a longer pulse.
+
+## Model
+
+**The block decks' operating point failed with a reset hold node on the preamplifier
+output.** With switch A closed onto a reset hold node, the preamplifier output fought
+vmid's 1.5 MOhm divider, and the transient fallback left vmid at 0.02 V. The block
+decks start with both clocks low and the hold reset asserted, so both switches are
+open at the operating point.
+
+**The low-range open-loop sweep failed at ss_cold.** At +/-0.3 V the operating point
+fell back to a transient and read half the current at +0.3 V. The sweep is +/-0.2 V in
+4 mV steps, about three times 2 n UT.
+
+**A linear filter model read the quarter-period gain 11 % low.** At that delay each
+hold node swings by the full step for a quarter period, and the pair's tanh compresses
+it. The filters now settle on the hold waveform through the tanh (22.53 against 22.09
+on transistors).
+
+**Simultaneous switch events dropped a path.** When an opening and a closing fell on the
+same sample, the closing sorted first, and the ideal quarter-period factor read 0.75
+instead of 0.5. Openings now sort first.
+
+**The tanh fit stayed at its starting guess.** The nA currents were below the fitter's
+tolerances. The current is normalised by its half span before the fit.
+
+**The block runs first exceeded their CPU share.** With the noise decks they took 47
+CPU-seconds a corner. The `model` bench runs the gain decks alone (about 25 s), and
+`make model-blocks` adds the noise decks for the records.
+
+## Datasheet scripts
+
+**xschem did not find the `lockin` symbol.** Its library path holds the kit's folders and
+the folder it runs in, not the schematic's folder, so the instance came out missing.
+`make symbol` runs xschem in design/.
+
+**The first amplitude bench could not run with the controller.** It ran its five tones in
+one deck with `reset`. Each amplitude is now a run of its own (`--at tone_pp=...`).
+
+**The model's noise spectrum starts with a 0 Hz bin.** The plot refused it on its log
+axis. The bin is dropped for the plot, and a negative density still fails.
