@@ -30,7 +30,7 @@ class BlockError(Exception):
 def environment():
     """Run folder, header and netlist that signoff gives a command bench."""
     try:
-        return tuple(Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        return tuple(Path(name) for name in run_decks.environment())
     except KeyError as missing:
         raise BlockError(f"{missing.args[0]} is not set; run this through signoff") from None
 

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -131,7 +130,7 @@ def main(argv=None):
     parser.add_argument("--release-us", type=float, default=15.0, help="time at which pd is released")
     args = parser.parse_args(argv)
     try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        folder, header, netlist = run_decks.environment()
     except KeyError as missing:
         print(f"low_range_ratio: {missing} is not set", file=sys.stderr)
         return 2

@@ -2,12 +2,11 @@
 """A lockin deck at another tone amplitude."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from scripts import cosim_deck
+from scripts import cosim_deck, run_decks
 
 TONE = re.compile(r"(?<![\w.])tone_pp\s*=\s*[^\s{}]+", re.IGNORECASE)
 DIVIDED = re.compile(r"^(\s*let\s+\w+\s*=.*/\s*)([0-9.]+(?:e[+-]?\d+)?[a-z]*)\s*$", re.IGNORECASE)
@@ -50,7 +49,7 @@ def main(argv=None):
     parser.add_argument("--name", help="name of the run, by default the deck's with the tone")
     args = parser.parse_args(argv)
     try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        folder, header, netlist = run_decks.environment()
     except KeyError as missing:
         print(f"retone: {missing} is not set", file=sys.stderr)
         return 2

@@ -143,6 +143,11 @@ def run(deck, folder, header, netlist, minutes=20, rerun_strict=False):
     return figures(log)
 
 
+def environment():
+    """Run folder, header and netlist that signoff gives a command bench; KeyError names a missing one."""
+    return tuple(os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+
+
 def main(argv):
     # Run every deck even after one fails, so that each log is there to read
     rerun_strict = len(argv) > 1 and argv[1] == "--rerun-strict"
@@ -151,7 +156,7 @@ def main(argv):
         print("usage: run_decks.py [--rerun-strict] DECK [DECK ...]", file=sys.stderr)
         return 2
     try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        folder, header, netlist = environment()
     except KeyError as missing:
         print(f"run_decks: {missing} is not set", file=sys.stderr)
         return 2

@@ -2,11 +2,10 @@
 """Wake with an offset in the preamplifier."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from scripts import cosim_deck
+from scripts import cosim_deck, run_decks
 
 
 def subckt_span(lines, cell):
@@ -119,7 +118,7 @@ def main(argv=None):
     parser.add_argument("--cf", default="XCF", help="feedback capacitor")
     args = parser.parse_args(argv)
     try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        folder, header, netlist = run_decks.environment()
     except KeyError as missing:
         print(f"wake_offset: {missing} is not set", file=sys.stderr)
         return 2
