@@ -14,7 +14,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layouts layout-png demo test pytest signoff pd-pulse chain-5mv clk-start phase crossings cpu-time clean
+.PHONY: all netlists layouts layout-png demo test pytest signoff pd-pulse chain-5mv clk-start phase phase-edges crossings cpu-time clean
 
 all: netlists layouts ctrl
 
@@ -65,6 +65,10 @@ clk-start: netlists layouts
 # gain against tone delay and the window inside the typical limits, at tt
 phase: netlists layouts
 	signoff sim signoff/lockin.toml phase --corner tt
+
+# gain against the delay of each edge of the tone alone, and each edge's window, at tt
+phase-edges: netlists layouts
+	signoff sim signoff/lockin.toml phase --corner tt --at edges=1 --out build/sim/phase_edges
 
 # each block's short benches and the whole chain at the crossings
 CROSSINGS := ss_high_vdd,ff_low_vdd,ss_bcs,ff_wcs

@@ -7,10 +7,10 @@ iiref iref_sup iref 1u
 riref iref_sup iref 100meg
 
 * tone through 10 kOhm, at mid-level until t_rel, then in phase with clk (antiphase for tone_pp < 0)
-* and t_tone later than it (earlier for t_tone < 0)
-.param t_tone=0
+* and t_tone later than it (earlier for t_tone < 0); t_rise and t_fall move one edge alone
+.param t_tone=0 t_rise=0 t_fall=0
 vtone_cm tone_cm 0 {0.6 - tone_pp/2}
-vtone_sq tone_sq tone_cm pulse(0 {tone_pp} {t_rel + t_tone} 10n 10n {5u - 10n} 10u)
+vtone_sq tone_sq tone_cm pulse(0 {tone_pp} {t_rel + t_tone + t_rise} 10n 10n {5u - 10n - t_rise + t_fall} 10u)
 vtone_mid tone_src tone_sq pwl(0 {tone_pp/2} {t_rel + t_tone} {tone_pp/2} {t_rel + t_tone + 10n} 0)
 * From t_pd2 the tone is held at mid-level, and once pd is released again after the
 * pulse it comes back in antiphase when tone_flip is 1.
