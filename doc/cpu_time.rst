@@ -124,6 +124,11 @@ Runs outside CI
      - 6 x 1.52 ms and 2.52 ms
      - 29.1 min
      - commit 9bdd6b9, user time of the make target
+   * - ``phase`` (``make phase-edges``)
+     - ``lockin_core`` with each edge of the tone moved alone, six delays an edge
+     - 12 x 1.52 ms
+     - 18.8 min
+     - commit a1dfb96, user time of the make target, beside three other workers' runs
    * - ``wake_5mv`` (``make wake-5mv``)
      - the ``wake`` deck at 5 mV
      - 1.71 ms

@@ -91,6 +91,23 @@ inside that window. The window was measured by `make phase-curve` at tt on commi
 and the mixer as schematics, and its late edge is extrapolated from the points at 450
 and 500 ns.
 
+Path B samples at the rising edge of `clk` and path A at the falling one, so each edge
+of the tone sets the gain of one path. A tone whose rise and fall are delayed by
+different amounts (for example a TIA that falls faster than it rises) must keep each
+edge inside its own window:
+
+| edge moved alone | window inside 37 to 43 at tt |
+|---|---|
+| rising edge of the tone | 105.9 ns early to 1037 ns late |
+| falling edge of the tone | 107.0 ns early to 967 ns late |
+
+The windows come from `make phase-edges` (commit a1dfb96, extracted filter, bias bank
+and buffers, schematic preamplifier and mixer), which moves one edge at a time from
+125 ns early to 1100 ns late. With the falling edge alone 100 ns early the gain is
+37.36, and 100 ns late 40.03, against 40.39 with both edges on `clk`. When both edges
+move together their losses add, so the window of the whole tone is narrower than
+either edge's own.
+
 ## Results
 
 Every figure is labelled with what was simulated. "extracted" figures simulate the
