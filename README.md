@@ -174,6 +174,12 @@ from those two points. The early edge (-73.0 ns) is interpolated between -75 and
 The quarter-period point is read at 2.52 ms, because its output still moves at 1.5 ms.
 The model's response against delay is in doc/model_records.md.
 
+Each edge of the tone is sampled by one path, so each has a window of its own. Moved
+alone, the rising edge keeps the gain within 37 to 43 from 105.9 ns early to 1037 ns
+late and the falling edge from 107.0 ns early to 967 ns late (`make phase-edges` at tt,
+commit a1dfb96, same cells as above). A tone whose edges are delayed unequally must keep
+each edge inside its own window, and the losses of the two edges add.
+
 ## Layout
 
 The filter, the bias bank and the buffer are drawn by Magic scripts beside their
@@ -219,6 +225,7 @@ You need ngspice, xschem, Magic, KLayout's Python module, the IHP SG13G2 PDK und
 | `make layout-png` | plots the drawn cells into doc/img |
 | `make crossings` | the short benches and the chain at the crossing corners (doc/crossings.rst) |
 | `make phase` | the chain at tt with the tone late and early, and the window of tone delay inside the typical gain limits |
+| `make phase-edges` | the same with each edge of the tone moved alone, and each edge's window |
 | `make cpu-time` | CPU time of each whole-chain bench at tt |
 | `make ctrl` | the controller through the OpenROAD flow, its gate-level testbench and its d_cosim views |
 | `make ctrl-cosim` | the controller alone in d_cosim with its output buffers as transistors, at tt |
