@@ -207,6 +207,18 @@ C {lab_pin.sym} 1400 1530 0 1 {name=l120 lab=vss}
 C {capa.sym} 1600 1500 0 0 {name=Cw9 value=1f lvs_ignore=open}
 C {lab_pin.sym} 1600 1470 0 1 {name=l121 lab=xb}
 C {lab_pin.sym} 1600 1530 0 1 {name=l122 lab=vss}
+C {capa.sym} 1800 1500 0 0 {name=Cw10 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 1800 1470 0 1 {name=l300 lab=na}
+C {lab_pin.sym} 1800 1530 0 1 {name=l301 lab=vss}
+C {capa.sym} 2000 1500 0 0 {name=Cw11 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 2000 1470 0 1 {name=l302 lab=na2}
+C {lab_pin.sym} 2000 1530 0 1 {name=l303 lab=vss}
+C {capa.sym} 2200 1500 0 0 {name=Cw12 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 2200 1470 0 1 {name=l304 lab=nb}
+C {lab_pin.sym} 2200 1530 0 1 {name=l305 lab=vss}
+C {capa.sym} 2400 1500 0 0 {name=Cw13 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 2400 1470 0 1 {name=l306 lab=nb2}
+C {lab_pin.sym} 2400 1530 0 1 {name=l307 lab=vss}
 T {both switches open while the hold nodes are reset} 0 1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPA1c l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l200 lab=vdd}
