@@ -14,7 +14,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layouts layout-png demo test pytest signoff pd-pulse chain-5mv clk-start phase crossings cpu-time clean
+.PHONY: all netlists layouts layout-png demo test pytest signoff pd-pulse clk-start phase crossings cpu-time clean
 
 all: netlists layouts ctrl
 
@@ -54,10 +54,6 @@ demo: netlists layouts ctrl
 pd-pulse: netlists layouts ctrl
 	signoff sim signoff/lockin.toml pd_pulse --corner tt
 
-# 5 mV tone and the hold-node range, at every corner
-chain-5mv: netlists layouts ctrl
-	signoff sim signoff/lockin.toml chain_5mv --corner tt,ss_cold,ff_hot
-
 # offset started with clk high against clk low, at tt
 clk-start: netlists layouts
 	signoff sim signoff/lockin.toml clk_start --corner tt
@@ -81,7 +77,7 @@ layout-png: layouts
 	done
 
 # CPU time of each whole-chain bench at tt, one ngspice thread each
-WHOLE_CHAIN := chain chain_5mv wake offset clk_start pd_pulse
+WHOLE_CHAIN := chain wake offset clk_start pd_pulse
 cpu-time: netlists layouts ctrl
 	@for bench in $(WHOLE_CHAIN); do \
 	  /usr/bin/time -f "$$bench: %U s user, %e s wall" signoff sim signoff/lockin.toml $$bench --corner tt >/dev/null || exit $$?; \

@@ -7,16 +7,16 @@ iiref iref_sup iref 1u
 riref iref_sup iref 100meg
 
 * tone through 10 kOhm, at mid-level until t_rel, then in phase with clk (antiphase for tone_pp < 0)
-* and t_tone later than it (earlier for t_tone < 0)
+* and t_tone later than it (earlier for t_tone < 0). v(tone_src) - 0.5 is a unit square.
 .param t_tone=0
-vtone_cm tone_cm 0 {0.6 - tone_pp/2}
-vtone_sq tone_sq tone_cm pulse(0 {tone_pp} {t_rel + t_tone} 10n 10n {5u - 10n} 10u)
-vtone_mid tone_src tone_sq pwl(0 {tone_pp/2} {t_rel + t_tone} {tone_pp/2} {t_rel + t_tone + 10n} 0)
+vtone_sq tone_sq 0 pulse(0 1 {t_rel + t_tone} 10n 10n {5u - 10n} 10u)
+vtone_mid tone_src tone_sq pwl(0 0.5 {t_rel + t_tone} 0.5 {t_rel + t_tone + 10n} 0)
 * From t_pd2 the tone is held at mid-level, and once pd is released again after the
-* pulse it comes back in antiphase when tone_flip is 1.
-.param tone_flip=0
-btone tone_out tone_cm v = v(tone_src, tone_cm) + tone_flip * (time >= t_pd2 ? (time < t_pd2 + t_pulse ?
-+ {tone_pp / 2} - v(tone_src, tone_cm) : {tone_pp} - 2 * v(tone_src, tone_cm)) : 0)
+* pulse it comes back in antiphase when tone_flip is 1. From t_pd3 it is held again
+* and comes back in phase at tone_pp3.
+.param tone_flip=0 t_pd3=2 tone_pp3=0
+btone tone_out 0 v = 0.6 + (v(tone_src) - 0.5) * (time < t_pd2 ? {tone_pp} : (time < t_pd2 + t_pulse ?
++ {tone_pp * (1 - tone_flip)} : (time < t_pd3 ? {tone_pp * (1 - 2 * tone_flip)} : (time < t_pd3 + t_pulse ? 0 : {tone_pp3}))))
 rtone tone_out in 10k
 
 * complementary clocks through 1 kOhm, rising edges on multiples of 10 us plus t_clk
@@ -25,7 +25,7 @@ vclkb clkb_src 0 pulse({vdd} 0 {t_clk} 5n 5n {5u - 5n} 10u)
 rclk clk_src clk 1k
 rclkb clkb_src clkb 1k
 
-* range and power-down through 1 kOhm, pd pulsed again for t_pulse at t_pd2
+* range and power-down through 1 kOhm, pd pulsed again for t_pulse at t_pd2 and at t_pd3
 * pd is released half a clock period before the tone starts, so that the release falls
 * between the settle controller's clock edges. range starts low and rises after the
 * operating point, so that no input of the controller's logic changes at time zero.
@@ -35,7 +35,8 @@ rrange range_src range 1k
 * present at time zero as no event, so its reset must rise after the operating point.
 .param pd_start={vdd}
 vpd pd_src 0 pwl(0 {pd_start} 5n {pd_start} 10n {vdd} {t_rel - 5u} {vdd} {t_rel - 5u + 5n} 0 {t_pd2} 0
-+ {t_pd2 + 5n} {vdd} {t_pd2 + t_pulse - 5u} {vdd} {t_pd2 + t_pulse - 5u + 5n} 0)
++ {t_pd2 + 5n} {vdd} {t_pd2 + t_pulse - 5u} {vdd} {t_pd2 + t_pulse - 5u + 5n} 0
++ {t_pd3} 0 {t_pd3 + 5n} {vdd} {t_pd3 + t_pulse - 5u} {vdd} {t_pd3 + t_pulse - 5u + 5n} 0)
 rpd pd_src pd 1k
 
 * ADC sampling loads
