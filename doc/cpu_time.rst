@@ -94,6 +94,11 @@ three runs on the machine, so plan with the CI figures above. The whole run leav
 62.8 CPU-minutes of the 200-minute budget, so a 2-core machine would need about 70
 minutes. ``make cpu-time`` repeats the whole-chain benches at tt one after another.
 
+``chain`` has since gained a third segment, a 20 us pd pulse at 3.06 ms and a 5 mV tone
+in phase for 1.5 ms, which takes it to 4.58 ms. With other runs on the machine,
+``signoff sim`` of ``chain`` then took 358 s of user time at ff_hot and 405 s at ss_cold,
+so expect about half as much again as the CI figures above.
+
 Without the controller (clean-clone CI of commit ``3179c30``) a ``chain`` run of two
 1.52 ms transients took 6.3 to 6.5 minutes and a ``wake`` run 3.7 to 4.0 minutes, with
 every core busy.
@@ -109,11 +114,6 @@ Runs outside CI
      - Simulated time
      - Time a run
      - Source of the time
-   * - ``chain_5mv`` (``make chain-5mv``)
-     - ``lockin`` at 5 mV
-     - 1.52 ms
-     - 3.6 and 3.7 min at tt and ff_hot
-     - commit 0dd98fd, beside five other runs
    * - ``pd_pulse`` (``make pd-pulse``)
      - ``lockin`` with a 100 us power-down pulse
      - 2.1 ms

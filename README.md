@@ -128,8 +128,8 @@ buffers extracted and the preamplifier and the mixer as schematics.
 | supply current, uA (`chain`) | | extracted core | 7.09 | 6.63 | 7.65 |
 | preamplifier output from vmid 0.2 ms after a wake, mV (`wake`) | | extracted core | -16.7 | -49.6 | -5.0 |
 | bandwidth ratio of the drawn cells (`core_bw_ratio`, `signoff/core.toml`) | 15 to 24 | extracted, unit devices | 16.96 | 16.83 | 17.05 |
-| gain at 5 mV (`make chain-5mv`) | | extracted core | 40.74 | see below | 40.35 |
-| hold-node range from vmid at 5 mV, mV (`make chain-5mv`) | | extracted core | -75 to 146 | see below | -81 to 143 |
+| gain at 5 mV (`chain`, row `gain_5mv`, see below) | 34 to 46 | extracted core | not run | 40.89 | 40.33 |
+| largest hold-node excursion from vmid at 5 mV, mV (`chain`, see below) | | extracted core | not run | 150.7 | 142.9 |
 | gain 1.5 ms after a 100 us power-down pulse (`make pd-pulse`) | | extracted core | 40.39 | | |
 
 The settle controller's logic rows are met in the same CI run: `logic_tb` reports no
@@ -150,10 +150,14 @@ The supply current stretch goal is missed (7.1 uA at tt), and the supply figures
 out the controller's gates, which run in d_cosim (about 0.06 uA while the controller
 counts, from the kit's Liberty data). The noise stretch goal is met by a margin of 4 nV
 at ff_hot with the drawn cells extracted, and missed by 9 nV with every cell a
-schematic. At 5 mV the hold nodes reach 146 mV from vmid at tt, near the plan's
-vmid +/- 0.15 V, and the preamplifier's mean drifts after a wake because its
-pseudo-resistor pair rectifies the swing (pending as `hold_range_5mv`). At ss_cold,
-`make chain-5mv` stopped with a collapsed time step at 0.76 ms at reltol 1e-3.
+schematic. The 5 mV figures come from the third segment of `chain`, which the CI run
+above did not have yet. They ran on commit 0b688e8 with `signoff sim signoff/lockin.toml
+chain --corner CORNER --samples 0` at ss_cold and ff_hot, one corner a run. The same runs
+gave 40.52 and 40.03 in phase and -40.51 and -40.02 in antiphase, as in the table. The hold nodes reach 150.7 mV
+from vmid at ss_cold, at the plan's vmid +/- 0.15 V, and the preamplifier's mean drifts
+after a wake because its pseudo-resistor pair rectifies the swing (pending as
+`hold_range_5mv`). The time step of a long transient can still collapse at a clock
+edge at ss_cold, a chaotic failure that is not mended (pending as `step_collapse`).
 
 ## Tone against clock
 
@@ -213,7 +217,6 @@ You need ngspice, xschem, Magic, KLayout's Python module, the IHP SG13G2 PDK und
 | `make demo` | netlists the cells and runs the `chain` bench at tt, printing its figures |
 | `make test` | the measurement scripts' pytest tests, then `signoff run` on each configuration in signoff/ |
 | `make pd-pulse` | the chain with a 100 us power-down pulse during conversion, at tt |
-| `make chain-5mv` | the chain at 5 mV with the hold-node range, at every corner |
 | `make clk-start` | the offset started with `clk` high against `clk` low, at tt |
 | `make layouts` | draws the filter, bias bank and buffer in Magic from their scripts and extracts them |
 | `make layout-png` | plots the drawn cells into doc/img |

@@ -179,13 +179,14 @@ still solved in full, and at tt and ff_hot the phase margin is unchanged (92.1 a
 
 **CI over its CPU budget.** The first whole CI run took 280 CPU-minutes, 192 of them
 in the 60 offset runs, which a 2-core machine cannot finish in 120 minutes. The long
-transients (`chain`, `chain_5mv`, `wake`, `offset`, `clk_start`, `pd_pulse`) now set
+transients (`chain`, the 5 mV chain, `wake`, `offset`, `clk_start`, `pd_pulse`) now set
 reltol to 1e-3 in their own control blocks, while the short .ac and .noise decks keep
 1e-4. Against the 1e-4 figures of the CI run, the gains moved by at most 0.1 % at every
 corner, the nominal offset by under 0.0002 mV, and the 30-sample offset at 27 C gave
 the same mean minus three sigma (-0.556 mV). An offset run takes about 120 s of CPU
 instead of 180 s, and a `chain` transient about 20 % less than before. The 5 mV run of
-`chain`, which no row reads, is a bench of its own (`make chain-5mv`).
+`chain`, which no row read then, became a bench of its own. It is now the third
+segment of `chain` again, and row `gain_5mv` reads it.
 
 **Offset runs could not be shortened by extrapolation.** A three-point exponential
 (Aitken) extrapolation of the settling output was meant to cut each offset run from
@@ -370,10 +371,27 @@ through at ss_cold at reltol 5e-4 (245 s of CPU), at 1e-4 (299 s), with trtol le
 1 (255 s) and with a 50 ns maximum step (304 s), and gave a gain of 40.49 to 40.53 in
 every case. `wake` now runs at reltol 5e-4.
 
-**The 5 mV chain loses its time step at ss_cold.** With the controller in `lockin`,
-`make chain-5mv` at ss_cold stopped with "timestep too small" at 0.76 ms at reltol
-1e-3, and at 0.34 ms (node iref) at 5e-4, while tt and ff_hot ran through. It is not
-mended yet and stands on the pending list.
+**The 5 mV chain loses its time step at ss_cold (open).** With the controller in
+`lockin`, the 5 mV chain at ss_cold stopped with "timestep too small" at 0.76 ms at
+reltol 1e-3 and at 0.34 ms at 5e-4, each time at a rising clk edge, while tt and ff_hot
+ran through. The named node (iref) was quiet. It is the first node of the matrix that
+no source fixes, and at a step of 1e-18 s every node fails the test, so the name says
+nothing. Both stops fell on phase A's break-before-make NAND, once as clk began to rise
+and once 15 ns later as the NAND pulled its output down. That NAND has clk on top of
+its stack and the delayed enable xb below it, so the node between them loses its DC
+path whenever clk and xb are both low, and xb's falling gate couples it to as low as
+-0.18 V. Note that the failure is chaotic. Any change to the circuit or to the run
+moved it, tones of 4.6 to 5.4 mV and 10 mV ran through at both tolerances, and 100
+Newton iterations a step did not help. With the late input (xb, xa) on top of both
+stacks the node stayed between -1.3 mV and 0.70 V, and the two runs that had stopped
+ran through to 1.52 ms. The same mixer then stopped `wake` at tt 3.7 us after the
+release, where it had run through, so the stack order was put back. `lockin_core` with
+its control lines from sources stopped the same way 15 ns after a clk edge (0.67 ms,
+ss_cold, a longer pseudo-resistor stack), so the controller is not needed for it. With
+the original mixer, `chain` with its 5 mV segment ran through at ss_cold and ff_hot
+(commit 0b688e8).
+The case stays on the pending list until a change cures the collapse without moving
+it elsewhere.
 
 **The controller's logic saw some clock edges late in d_cosim.** With nothing but a
 resistor on the clk node, ngspice stepped over 15 of 270 clock edges in 20 ns steps in
