@@ -156,8 +156,7 @@ chain --corner CORNER --samples 0` at ss_cold and ff_hot, one corner a run. The 
 gave 40.52 and 40.03 in phase and -40.51 and -40.02 in antiphase, as in the table. The hold nodes reach 150.7 mV
 from vmid at ss_cold, at the plan's vmid +/- 0.15 V, and the preamplifier's mean drifts
 after a wake because its pseudo-resistor pair rectifies the swing (pending as
-`hold_range_5mv`). The time step of a long transient can still collapse at a clock
-edge at ss_cold, a chaotic failure that is not mended (pending as `step_collapse`).
+`hold_range_5mv`).
 
 ## Tone against clock
 

@@ -371,27 +371,29 @@ through at ss_cold at reltol 5e-4 (245 s of CPU), at 1e-4 (299 s), with trtol le
 1 (255 s) and with a 50 ns maximum step (304 s), and gave a gain of 40.49 to 40.53 in
 every case. `wake` now runs at reltol 5e-4.
 
-**The 5 mV chain loses its time step at ss_cold (open).** With the controller in
-`lockin`, the 5 mV chain at ss_cold stopped with "timestep too small" at 0.76 ms at
-reltol 1e-3 and at 0.34 ms at 5e-4, each time at a rising clk edge, while tt and ff_hot
-ran through. The named node (iref) was quiet. It is the first node of the matrix that
-no source fixes, and at a step of 1e-18 s every node fails the test, so the name says
-nothing. Both stops fell on phase A's break-before-make NAND, once as clk began to rise
-and once 15 ns later as the NAND pulled its output down. That NAND has clk on top of
-its stack and the delayed enable xb below it, so the node between them loses its DC
-path whenever clk and xb are both low, and xb's falling gate couples it to as low as
--0.18 V. Note that the failure is chaotic. Any change to the circuit or to the run
-moved it, tones of 4.6 to 5.4 mV and 10 mV ran through at both tolerances, and 100
-Newton iterations a step did not help. With the late input (xb, xa) on top of both
-stacks the node stayed between -1.3 mV and 0.70 V, and the two runs that had stopped
-ran through to 1.52 ms. The same mixer then stopped `wake` at tt 3.7 us after the
-release, where it had run through, so the stack order was put back. `lockin_core` with
-its control lines from sources stopped the same way 15 ns after a clk edge (0.67 ms,
-ss_cold, a longer pseudo-resistor stack), so the controller is not needed for it. With
-the original mixer, `chain` with its 5 mV segment ran through at ss_cold and ff_hot
-(commit 0b688e8).
-The case stays on the pending list until a change cures the collapse without moving
-it elsewhere.
+**The 5 mV chain lost its time step at ss_cold.** With the controller in `lockin`, the
+5 mV chain at ss_cold stopped with "timestep too small" at 0.76 ms at reltol 1e-3 and at
+0.34 ms at 5e-4, and a 3.5 mV chain stopped the same way, each time at a rising clk
+edge, while tt and ff_hot ran through. The node that ngspice named (iref) was quiet. It
+is the first node of the matrix that no source fixes, and at a step of 1e-18 s every
+node fails the test, so the name says nothing. Every stop fell on one of the mixer's
+break-before-make NANDs. The stack node between two off devices of a NAND has no DC
+path, and its only capacitance was its own junction, so the gate edges couple it past
+the rails: -0.11 V at ss_cold with clk on top of the stack, and 1.35 V at tt with the
+delayed enable on top, which moved the stop to `wake` at tt 3.7 us after the release.
+When the stack conducts again the node is discharged in a few picoseconds, a corner
+that the integrator's truncation-error control could not step through. The schematic
+had wire loads on every node of the phase generator but these four. Each stack node
+(na, na2, nb, nb2) now carries 0.5 fF, about the shared diffusion and its contact,
+which holds the coupled excursion to a few tens of mV. With them the 5 mV chain at
+ss_cold runs through at reltol 1e-3 (gain 40.90) and at 5e-4 (40.89, with the operating
+point solved in 1 us steps, because its 300 ns steps failed at that tolerance), the 3.5 mV chain
+at ss_cold runs through (40.73), and `wake` at tt runs through with either stack order
+(40.43). Raising the Newton iteration limit to 100 did not help, and the failure moved
+with any change to the circuit or the run, so each of these cases was run to its end
+(design/mixer.sch at commit 6e32451, `signoff sim` of the 5 mV chain bench as it then
+stood and of `chain` at ss_cold and `wake` at tt, schematic preamplifier and mixer,
+extracted core).
 
 **The controller's logic saw some clock edges late in d_cosim.** With nothing but a
 resistor on the clk node, ngspice stepped over 15 of 270 clock edges in 20 ns steps in
