@@ -14,28 +14,27 @@ save v(outp) v(outn)
 * Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
 option reltol=1e-3
 
+* Stop each start at 0.4 ms. settled_read fits the output's settling and reads the
+* 1.01 to 1.02 ms window from it, or runs this deck again to 1.02 ms when a fit is not
+* trustworthy.
+
 * clk high at the start
 * Start from the power-down state. The DC solution of the unbiased cells does not
 * converge, so the operating point is a 1 ms transient with the sources held.
-optran 0 0 0 1u 1m 0
-tran 10n 1.02m 0 200n
-let vdiff = v(outp) - v(outn)
-meas tran high_end avg vdiff from=1.01m to=1.02m
-set high_plot = $curplot
+optran 0 0 0 10u 1m 0
+tran 10n 0.4m 0 200n
+let high_mv = 1000 * (v(outp) - v(outn)) / 40
+wrdata high_mv.txt high_mv
 
 * clk low at the start
 alterparam t_clk=5u
 reset
 * A reset restores the configured tolerance, so relax it again.
 option reltol=1e-3
-optran 0 0 0 1u 1m 0
-tran 10n 1.02m 0 200n
-let vdiff = v(outp) - v(outn)
-meas tran low_end avg vdiff from=1.01m to=1.02m
-
-* difference referred to the input through the nominal gain of 40
-let start_diff_mv = 1000 * ({$high_plot}.high_end - low_end) / 40
-print start_diff_mv
+optran 0 0 0 10u 1m 0
+tran 10n 0.4m 0 200n
+let low_mv = 1000 * (v(outp) - v(outn)) / 40
+wrdata low_mv.txt low_mv
 .endc
 
 .end
