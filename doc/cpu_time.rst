@@ -26,10 +26,10 @@ and 161.7 CPU-minutes while other simulations shared the machine.
      - CI total
    * - ``offset``
      - ``lockin_core``, no tone, control lines from sources
-     - 1.02 ms
-     - 59 to 190 s, median 76 s (7 runs at 27 C rerun at reltol 1e-4 after a step collapse)
+     - 0.4 ms, and 1.02 ms after a withheld early read
+     - 13 to 82 s, median 21 s (12 runs went on to 1.02 ms), see below
      - 60 (30 samples at 27 C and at 70 C)
-     - 86.1 min
+     - 29.6 min, see below
    * - ``chain``
      - ``lockin``, 2 mV in phase, a 20 us pd pulse, then in antiphase
      - 3.06 ms
@@ -50,10 +50,10 @@ and 161.7 CPU-minutes while other simulations shared the machine.
      - 9.5 min
    * - ``clk_start``
      - ``lockin_core``, two starts
-     - 2 x 1.02 ms
-     - 3.3 min
+     - 2 x 0.4 ms
+     - 49 s, see below
      - 1
-     - 3.3 min
+     - 0.8 min
    * - ``logic_flow``
      - the kit's OpenROAD flow on ``settle_ctrl``, then one timing session a corner
      - none
@@ -85,10 +85,22 @@ and 161.7 CPU-minutes while other simulations shared the machine.
      - 1
      - under 0.1 min
 
-The faults group reran ``stability`` twice and ``logic_tb`` once in 21 s. The offset
-samples are two thirds of the CPU time. The long transients run at reltol 1e-3
-(``wake`` at 5e-4), the offset runs also at a truncation-error factor of 20, and an
-offset run whose time step collapses is run again at 1e-4 (see the design notes). A
+The ``offset`` and ``clk_start`` rows are not from that CI run. They are the spans of
+each command log of ``signoff sim signoff/lockin.toml offset --corner tt -j 2`` and
+``signoff sim signoff/lockin.toml clk_start --corner tt`` on commit ``55c0bf1``, with
+other simulations sharing the machine (a load of about 6 on its 8 cores). The same
+commands on commit ``675f813``, whose runs went to 1.02 ms, took 36 to 113 s a run,
+median 46.5 s and 51.6 minutes in all for ``offset`` (7 runs at 27 C rerun at reltol
+1e-4 after a step collapse), and 115 s for ``clk_start``. Run side by side in ngspice
+on one mismatch sample (tt, 27 C, sample 1), the deck of ``55c0bf1`` took 19.9 s of
+user time and that of ``675f813`` took 51.9 s. A run that goes on to 1.02 ms costs
+both runs. Until then the offset samples
+were two thirds of the CPU time of CI.
+
+The faults group reran ``stability`` twice and ``logic_tb`` once in 21 s. The long
+transients run at reltol 1e-3 (``wake`` at 5e-4), the offset runs also at a
+truncation-error factor of 20, and an offset run whose time step collapses is run again
+at 1e-4 (see the design notes). A
 transient of ``lockin`` takes about 1.5 times as long with every core busy as with
 three runs on the machine, so plan with the CI figures above. The whole run leaves
 62.8 CPU-minutes of the 200-minute budget, so a 2-core machine would need about 70

@@ -35,7 +35,8 @@ fail outright, minor where a budget or a target was wrong.
      - serious
      - Every whole-chain run but ``wake`` starts with pd high for 20 us and the tone at
        its mid-level. A gain or offset is printed only when the output has stopped
-       moving over the last 100 us.
+       moving over the last 100 us, or, in ``offset`` and ``clk_start``, when a fit of
+       the settling up to 0.4 ms passes its checks (see the design notes).
      - The settledness gate in ``chain``, ``offset`` and ``wake``; ``clk_start`` (row
        ``clk_start_match``) compares the offset started with clk high against clk low.
    * - R3
@@ -188,7 +189,8 @@ controller. That reading added nine cases.
        back into multi-finger devices, which keeps an offset run at about the
        schematic's CPU time. An offset run whose time step collapses at the relaxed
        tolerance is run once more at 1e-4. The offset runs also use a truncation-error
-       factor of 20, which cuts each by a third. The controller's logic runs in d_cosim
+       factor of 20, which cuts each by a third, and now stop at 0.4 ms and read the
+       1.02 ms window from the fitted settling. The controller's logic runs in d_cosim
        with only its ten output buffers as transistors, and the model compares against
        ``lockin_core``.
      - CI wall and CPU time with the per-bench table in :doc:`cpu_time`.

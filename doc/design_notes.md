@@ -291,6 +291,50 @@ a run whose time step collapses at the relaxed tolerance is run once more at the
 configured reltol of 1e-4, and only the second run counts. Its first log is kept beside
 it.
 
+**The offset runs read 1.02 ms from 0.4 ms of settling.** Once the follower stored the
+OTA's offset, the output settled from about 0.25 ms on as one exponential with the
+filters' time constant (190 to 280 us at tt), plus a drift of a few microvolts
+input-referred that moved with the output common mode in the two samples recorded. An
+offset run now stops at 0.4 ms, and `scripts/settled_read.py` fits a level, an
+amplitude and a time constant to the clock-period averages from 0.25 to 0.4 ms and
+reads the 1.01 to 1.02 ms window from the fit. The read is withheld when a fit of the
+later half predicts the window more than 0.005 mV away from the fit of the whole, when
+a fit misses a period average by more than 0.001 mV, when no time constant from 10 us
+to 5 ms fits, or when the fit moves the read by more than 0.005 mV with a time constant
+outside 150 to 350 us. A withheld read runs the deck again to 1.02 ms and reads the
+window directly, under the former gate of at most 0.05 mV of change over 100 us. On
+the 60 samples of the offset row, 48 early reads were within 0.0041 mV of the 1.02 ms
+reads (0.0007 mV on the four samples with offsets of 0.21 to 0.28 mV), and 12 runs went
+on to 1.02 ms (extracted core, `signoff sim signoff/lockin.toml offset --corner tt -j 2`
+on commit 55c0bf1, against the same command on commit 675f813 with a `wrdata` line
+added to keep the record). The drift sets the difference, which is of the size that the
+tolerance itself leaves: sample 23 at 27 C, whose 1.02 ms reference had been rerun at
+reltol 1e-4 after a step collapse, read 0.0055 mV apart at 1e-3 over the full length.
+Mean plus three sigma moved from 0.3030 to 0.3025 mV at 27 C and from 0.3012 to 0.3006
+mV at 70 C. None of the shorter runs collapsed, against 7 of the full-length runs at
+27 C, six of them about 18.5 us into the transient. Note that a slow component of about
+0.1 mV that settles over milliseconds passes the gate with an error near 0.01 mV, so a
+circuit change that could add one needs the 60 samples compared against full-length
+runs again. `clk_start` reads both of its starts the same way, and its figure moved
+from -0.00006 to 0.0013 mV (`signoff sim signoff/lockin.toml clk_start --corner tt` on
+the same two commits).
+
+**A 1 us step limit collapsed the offset runs at the release.** With a 1 us maximum
+step the offset record matched the 200 ns one within 0.00002 mV at a fifth less CPU
+time, but 7 of the first 12 samples stopped with "timestep too small" at node iref
+about 18 us into the transient, and one of them stopped again at 0.31 ms in its rerun
+at reltol 1e-4, which voids the figure. A 500 ns limit collapsed a sample that ran
+through at 200 ns. The offset runs keep 200 ns.
+
+**Other ways to cut the offset runs' CPU time failed.** A truncation-error factor of 40
+saved 13 % and moved the record by 0.003 mV at 0.45 ms. A strict tolerance through
+the release and a relaxed one after it cannot be had in one run, because a transient
+stopped with `stop when` keeps its tolerance when it resumes. Fitting `outp` and `outn`
+each with its own exponential missed by 0.008 mV, since their common mode rises and
+then falls. A 0.2 ms operating-point transient moved the record by 0.002 mV, while
+10 us steps over the 1 ms gave the same record as 1 us steps in a seventh of the
+iterations.
+
 ## Settle controller and its control lines
 
 **Re-centring from a boosted pseudo-resistor bias pulled vmid down.** The first
