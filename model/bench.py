@@ -4,9 +4,14 @@ import json
 import sys
 
 from model import blocks, conversion
-from scripts import run_decks
+from scripts import run_decks, settled_read
 
 CORE_DECK = blocks.DECKS / "core.sp"
+
+# The 2 mV run slews for about 0.5 ms, so the fit starts at 0.6 ms. A spread of 0.02
+# is 0.05 % of the gain, and a direct read must move by under 0.5 % over 100 us.
+CORE_READ = {"fit_from": 0.6e-3, "window": (1.51e-3, 1.52e-3), "period": 10e-6, "spread": 0.02,
+             "tau_range": (150e-6, 350e-6), "settled": 0.2, "settled_over": 100e-6}
 
 
 def model_gain(params):
@@ -23,13 +28,10 @@ def model_gain(params):
 def transistor_gain(folder, header, netlist):
     """Settled conversion gain of lockin_core, or an error when the run is void or unsettled."""
     try:
-        found = blocks.figures(run_decks.run(CORE_DECK, folder, header, netlist, minutes=30))
-    except run_decks.DeckError as problem:
-        raise blocks.BlockError(str(problem)) from None
-    if "gain_transistor" not in found:
-        drift = found.get("drift_pct", float("nan"))
-        raise blocks.BlockError(f"model_core: output moved {drift:.3g} % over the last 100 us, no gain")
-    return found["gain_transistor"]
+        _, found = settled_read.read(CORE_DECK, ["gain"], folder, header, netlist, CORE_READ)
+    except (run_decks.DeckError, settled_read.ReadError) as problem:
+        raise blocks.BlockError(f"model_core: {problem}, no gain") from None
+    return found["gain"]["value"]
 
 
 def error_pct(model, transistor):

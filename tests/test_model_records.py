@@ -26,12 +26,33 @@ def test_error_against_a_zero_gain_fails():
         bench.error_pct(40.0, 0.0)
 
 
-def test_unsettled_transistor_run_gives_no_gain(monkeypatch):
-    monkeypatch.setattr(bench.run_decks, "run", lambda *args, **kwargs: ["d_end = 0.08", "drift_pct = 0.8"])
+def gain_record(level, amplitude, tau, stop):
+    time = np.arange(0, stop, 50e-9)
+    return np.column_stack([time, level + amplitude * np.exp(-time / tau)])
+
+
+def test_unsettled_transistor_run_gives_no_gain(tmp_path, monkeypatch):
+    # A slow run fails the early read, then moves by more than 0.5 % over the last 100 us
+    runs = []
+
+    def slow(deck, *args, **kwargs):
+        runs.append(Path(deck).read_text())
+        stop = 0.91e-3 if len(runs) == 1 else 1.53e-3
+        np.savetxt(tmp_path / "gain.txt", gain_record(40.0, -40.0, 1e-3, stop))
+        return []
+    monkeypatch.setattr(bench.run_decks, "run", slow)
     with pytest.raises(blocks.BlockError, match="no gain"):
-        bench.transistor_gain(Path("."), Path("h"), Path("n"))
-    monkeypatch.setattr(bench.run_decks, "run", lambda *args, **kwargs: ["drift_pct = 0.1", "gain_transistor = 40.2"])
-    assert bench.transistor_gain(Path("."), Path("h"), Path("n")) == pytest.approx(40.2)
+        bench.transistor_gain(tmp_path, Path("h"), Path("n"))
+    assert len(runs) == 2 and "tran 10n 0.00152" in runs[1]
+
+
+def test_transistor_gain_is_read_at_1_52_ms(tmp_path, monkeypatch):
+    def settling(*args, **kwargs):
+        np.savetxt(tmp_path / "gain.txt", gain_record(40.2, -30.0, 220e-6, 0.91e-3))
+        return []
+    monkeypatch.setattr(bench.run_decks, "run", settling)
+    expected = 40.2 - 30.0 * 220e-6 / 10e-6 * (np.exp(-1.51e-3 / 220e-6) - np.exp(-1.52e-3 / 220e-6))
+    assert bench.transistor_gain(tmp_path, Path("h"), Path("n")) == pytest.approx(expected, abs=1e-4)
 
 
 def test_offset_from_the_row():
