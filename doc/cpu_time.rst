@@ -43,11 +43,11 @@ and 161.7 CPU-minutes while other simulations shared the machine.
      - 3
      - 12.5 min
    * - ``model``
-     - block decks, the Python model, then ``lockin_core`` for 1.52 ms
-     - 1.52 ms and block runs
-     - 3.0 to 3.4 min
+     - block decks, the Python model, then ``lockin_core`` to 0.9 ms
+     - 0.9 ms and block runs
+     - 84 to 94 s, see below
      - 3
-     - 9.5 min
+     - 4.4 min
    * - ``clk_start``
      - ``lockin_core``, two starts
      - 2 x 0.4 ms
@@ -85,16 +85,19 @@ and 161.7 CPU-minutes while other simulations shared the machine.
      - 1
      - under 0.1 min
 
-The ``offset`` and ``clk_start`` rows are not from that CI run. They are the spans of
-each command log of ``signoff sim signoff/lockin.toml offset --corner tt -j 2`` and
-``signoff sim signoff/lockin.toml clk_start --corner tt`` on commit ``55c0bf1``, with
-other simulations sharing the machine (a load of about 6 on its 8 cores). The same
+The ``offset``, ``model`` and ``clk_start`` rows are not from that CI run. They are
+the spans of each command log of ``signoff sim signoff/lockin.toml offset --corner tt
+-j 2`` and ``signoff sim signoff/lockin.toml clk_start --corner tt`` on commit
+``55c0bf1`` and of ``signoff sim signoff/lockin.toml model -j 2`` on commit ``2ace9c0``,
+with other simulations sharing the machine (a load of about 6 on its 8 cores). The same
 commands on commit ``675f813``, whose runs went to 1.02 ms, took 36 to 113 s a run,
 median 46.5 s and 51.6 minutes in all for ``offset`` (7 runs at 27 C rerun at reltol
 1e-4 after a step collapse), and 115 s for ``clk_start``. Run side by side in ngspice
 on one mismatch sample (tt, 27 C, sample 1), the deck of ``55c0bf1`` took 19.9 s of
 user time and that of ``675f813`` took 51.9 s. A run that goes on to 1.02 ms costs
-both runs. Until then the offset samples
+both runs. In the model bench the ``lockin_core`` deck took 65 to 71 s to 0.9 ms.
+The deck of ``675f813``, run to 1.52 ms in ngspice with the same header and netlist and
+one other run beside it, took 94 to 114 s of user time. Until then the offset samples
 were two thirds of the CPU time of CI.
 
 The faults group reran ``stability`` twice and ``logic_tb`` once in 21 s. The long

@@ -317,7 +317,13 @@ mV at 70 C. None of the shorter runs collapsed, against 7 of the full-length run
 circuit change that could add one needs the 60 samples compared against full-length
 runs again. `clk_start` reads both of its starts the same way, and its figure moved
 from -0.00006 to 0.0013 mV (`signoff sim signoff/lockin.toml clk_start --corner tt` on
-the same two commits).
+the same two commits). The model bench's 2 mV run of `lockin_core` stops at 0.9 ms and
+is fitted from 0.6 ms, because the filters slew for about 0.5 ms, with a spread of
+0.02 (0.05 % of the gain). At tt, ss_cold and ff_hot its gain read 40.4021, 40.5197 and
+40.0248 (extracted core, `signoff sim signoff/lockin.toml model -j 2` on commit
+2ace9c0), against 40.3967, 40.5151 and 40.0225 from the deck of commit 675f813 run to
+1.52 ms in ngspice with the same header and netlist. At 0.8 ms the ff_hot fit was
+withheld.
 
 **A 1 us step limit collapsed the offset runs at the release.** With a 1 us maximum
 step the offset record matched the 200 ns one within 0.00002 mV at a fifth less CPU

@@ -47,9 +47,11 @@ the noise decks for the records.
 ## Model against transistors
 
 The `model` bench runs the gain decks, computes the model's gain, then runs `lockin_core`
-for 1.5 ms at 2 mV in phase on the high range, with the control lines of
-benches/core_controls.spice and the chain bench's settledness gate. Run it one corner at
-a time:
+at 2 mV in phase on the high range, with the control lines of
+benches/core_controls.spice. The run stops at 0.9 ms and its gain at 1.52 ms is read
+from the fitted settling, or the run goes on to 1.52 ms under the chain bench's
+settledness gate when the fit is not trustworthy (see the design notes). Run it one
+corner at a time:
 
     signoff sim signoff/lockin.toml model --corner tt --samples 0 -j 1 --out build/sim/model
 
@@ -65,7 +67,8 @@ moved the transistor gain from 40.394 to 40.397. The gain decks took 22 to 26 s
 and `lockin_core` 154 to 209 s, one ngspice process at a time, so the bench costs 3.1 to
 4.1 CPU-minutes a corner. `lockin_core`'s output moved by 0.08 to 0.12 % over its last
 100 us, well inside the 0.5 % gate. The model reads 0.33 to 0.38 % high at every
-corner.
+corner. These rows come from runs to 1.52 ms. The early read of commit 2ace9c0 gave
+gains 0.006 to 0.013 % higher at the three corners.
 
 ## Long records
 
