@@ -23,6 +23,7 @@ option reltol=1e-3
 * converge, so the operating point is a 1 ms transient with the sources held.
 optran 0 0 0 10u 1m 0
 tran 10n 0.4m 0 200n
+* refer to the input through the nominal gain of 40
 let high_mv = 1000 * (v(outp) - v(outn)) / 40
 wrdata high_mv.txt high_mv
 
@@ -33,6 +34,7 @@ reset
 option reltol=1e-3
 optran 0 0 0 10u 1m 0
 tran 10n 0.4m 0 200n
+* refer to the input through the nominal gain of 40
 let low_mv = 1000 * (v(outp) - v(outn)) / 40
 wrdata low_mv.txt low_mv
 .endc
