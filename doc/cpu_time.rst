@@ -89,23 +89,25 @@ The ``offset``, ``model`` and ``clk_start`` rows are not from that CI run. They 
 the spans of each command log of ``signoff sim signoff/lockin.toml offset --corner tt
 -j 2`` and ``signoff sim signoff/lockin.toml clk_start --corner tt`` on commit
 ``55c0bf1`` and of ``signoff sim signoff/lockin.toml model -j 2`` on commit ``2ace9c0``,
-with other simulations sharing the machine (a load of about 6 on its 8 cores). The same
-commands on commit ``675f813``, whose runs went to 1.02 ms, took 36 to 113 s a run,
-median 46.5 s and 51.6 minutes in all for ``offset`` (7 runs at 27 C rerun at reltol
-1e-4 after a step collapse), and 115 s for ``clk_start``. Run side by side in ngspice
-on one mismatch sample (tt, 27 C, sample 1), the deck of ``55c0bf1`` took 19.9 s of
-user time and that of ``675f813`` took 51.9 s. A run that goes on to 1.02 ms costs
-both runs. In the model bench the ``lockin_core`` deck took 65 to 71 s to 0.9 ms.
-The deck of ``675f813``, run to 1.52 ms in ngspice with the same header and netlist and
-one other run beside it, took 94 to 114 s of user time. Until then the offset samples
-were two thirds of the CPU time of CI.
+with other simulations sharing the machine (a load of about 6 on its 8 cores). In that
+CI run the offset samples were two thirds of the CPU time.
+
+The same commands on commit ``675f813`` (with a ``wrdata`` line added to the offset
+deck), whose runs went to 1.02 ms, took 36 to 113 s an offset run, median 46.5 s and
+51.6 minutes in all (7 runs at 27 C rerun at reltol 1e-4 after a step collapse), and
+115 s for ``clk_start``. Run side by side in ngspice on one mismatch sample (tt, 27 C,
+sample 1), the offset deck of ``55c0bf1`` took 19.9 s of user time and that of
+``675f813`` took 51.9 s. An offset run that goes on to 1.02 ms costs both of its runs.
+In the model bench the ``lockin_core`` deck took 65 to 71 s to 0.9 ms, and the deck of
+``675f813``, run to 1.52 ms in ngspice with the same header and netlist and one other
+run beside it, took 94 to 114 s of user time.
 
 The faults group reran ``stability`` twice and ``logic_tb`` once in 21 s. The long
 transients run at reltol 1e-3 (``wake`` at 5e-4), the offset runs also at a
 truncation-error factor of 20, and an offset run whose time step collapses is run again
-at 1e-4 (see the design notes). A
-transient of ``lockin`` takes about 1.5 times as long with every core busy as with
-three runs on the machine, so plan with the CI figures above. The whole run leaves
+at 1e-4 (see the design notes). A transient of ``lockin`` takes about 1.5 times as
+long with every core busy as with three runs on the machine, so plan with the CI
+figures above. The whole run leaves
 62.8 CPU-minutes of the 200-minute budget, so a 2-core machine would need about 70
 minutes. ``make cpu-time`` repeats the whole-chain benches at tt one after another.
 
