@@ -426,24 +426,30 @@ every case. `wake` now runs at reltol 5e-4.
 0.34 ms at 5e-4, and a 3.5 mV chain stopped the same way, each time at a rising clk
 edge, while tt and ff_hot ran through. The node that ngspice named (iref) was quiet. It
 is the first node of the matrix that no source fixes, and at a step of 1e-18 s every
-node fails the test, so the name says nothing. Every stop fell on one of the mixer's
-break-before-make NANDs. The stack node between two off devices of a NAND has no DC
-path, and its only capacitance was its own junction, so the gate edges couple it past
-the rails: -0.11 V at ss_cold with clk on top of the stack, and 1.35 V at tt with the
-delayed enable on top, which moved the stop to `wake` at tt 3.7 us after the release.
-When the stack conducts again the node is discharged in a few picoseconds, a corner
-that the integrator's truncation-error control could not step through. The schematic
-had wire loads on every node of the phase generator but these four. Each stack node
-(na, na2, nb, nb2) now carries 0.5 fF, about the shared diffusion and its contact,
-which holds the coupled excursion to a few tens of mV. With them the 5 mV chain at
-ss_cold runs through at reltol 1e-3 (gain 40.90) and at 5e-4 (40.89, with the operating
-point solved in 1 us steps, because its 300 ns steps failed at that tolerance), the 3.5 mV chain
-at ss_cold runs through (40.73), and `wake` at tt runs through with either stack order
-(40.43). Raising the Newton iteration limit to 100 did not help, and the failure moved
-with any change to the circuit or the run, so each of these cases was run to its end
-(design/mixer.sch at commit 6e32451, `signoff sim` of the 5 mV chain bench as it then
-stood and of `chain` at ss_cold and `wake` at tt, schematic preamplifier and mixer,
-extracted core).
+node fails the test, so the name says nothing. The stops that were traced fell on one
+of the mixer's break-before-make NANDs as it switched. The stack node between two off
+devices of a NAND has no DC path, and its only capacitance was its own junction, so
+the gate edges coupled it past the rails: -0.11 V at ss_cold with clk on top of the
+stack, and 1.35 V at tt with the delayed enable on top, which moved the stop to `wake`
+at tt 3.7 us after the release. The schematic had wire loads on every node of the phase
+generator but these four. Each stack node (na, na2, nb, nb2) now carries 0.5 fF, about
+the shared diffusion and its contact. With them the 5 mV chain at ss_cold runs through
+at reltol 1e-3 (gain 40.90) and at 5e-4 (40.89, with the operating point solved in
+1 us steps, because its 300 ns steps failed at that tolerance), the 3.5 mV chain at
+ss_cold runs through (40.73), and `wake` at tt runs through with either stack order
+(40.43). These runs used design/mixer.sch of commit 6e32451 (`signoff sim` of the 5 mV
+chain bench as it then stood and of `chain` at ss_cold and `wake` at tt, schematic
+preamplifier and mixer, extracted core).
+
+Note that the wire loads do not cure every collapse. With a 1 us step limit in place of
+200 ns, `chain` at ss_cold still stopped exactly on a clk edge (0.38 ms, and 0.31 ms
+with the stack order swapped as well, where the stack nodes stayed between -6 mV and
+1.04 V). The nodes that moved most in the last steps were the preamplifier's
+pseudo-resistor stack nodes, which have almost no capacitance either, and the step was
+lost on the first step after the edge's breakpoint. Raising the Newton iteration limit
+to 100 did not help, and the failure moves with any change to the circuit or the run.
+The long transients therefore keep their 200 ns step limit, and the case stays on the
+pending list (`step_collapse`).
 
 **The controller's logic saw some clock edges late in d_cosim.** With nothing but a
 resistor on the clk node, ngspice stepped over 15 of 270 clock edges in 20 ns steps in
