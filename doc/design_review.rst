@@ -183,7 +183,7 @@ controller. That reading added nine cases.
      - serious
      - The long transients run at reltol 1e-3, checked at every corner against the
        1e-4 figures, and the 5 mV run of ``chain`` moved to a bench of its own, which
-       later became a shorter third segment of ``chain`` again. A
+       later became the third segment of ``chain`` again. A
        three-point exponential extrapolation of the offset runs was tried and
        dropped, because the output settles with two time constants (see the design
        notes). The extracted cells are simulated with their unit transistors merged
