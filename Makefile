@@ -37,6 +37,7 @@ build/netlist/lvs/%.spice: design/%.sch
 # draw one cell from its layout script; Magic writes the device cells beside it
 build/layout/%.mag: design/%_layout.tcl
 	@mkdir -p $(@D)
+	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@
 
