@@ -159,19 +159,19 @@ C {lab_pin.sym} 1980 900 0 0 {name=l90 lab=vcas}
 C {lab_pin.sym} 2020 930 0 1 {name=l91 lab=vcas}
 C {lab_pin.sym} 2020 900 0 1 {name=l92 lab=vdd}
 T {W/L 1/25, strong inversion: unit VSD 0.17 to 0.2 V} 2060 880 0 0 0.2 0.2 {}
-T {filter tail array, 4 units fixed and 71 switched by range} 0 1400 0 0 0.3 0.3 {}
+T {filter tail array, 4 units fixed and 82 switched by range} 0 1400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPFD l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=l94 lab=vgf}
 C {lab_pin.sym} 20 1530 0 1 {name=l95 lab=vgf}
 C {lab_pin.sym} 20 1500 0 1 {name=l96 lab=vdd}
-T {four units of W/L 1/8 in one device: 62.5 nA each high, 3.3 nA low} 60 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MPFS l=8u w=71u ng=71 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four units of W/L 1/8 in one device: 62.5 nA each high, 2.9 nA low} 60 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MPFS l=8u w=82u ng=82 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} -20 1700 0 0 {name=l110 lab=vgf}
 C {lab_pin.sym} 20 1730 0 1 {name=l111 lab=fsw}
 C {lab_pin.sym} 20 1700 0 1 {name=l112 lab=vdd}
-T {71 units of W/L 1/8 in one device, in on the low range; the mismatch scales with its area} 60 1680 0 0 0.2 0.2 {}
+T {82 units of W/L 1/8 in one device, in on the low range; the mismatch scales with its area} 60 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1500 0 0 {name=MPRS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 1470 0 1 {name=l393 lab=fsw}
 C {lab_pin.sym} 2480 1500 0 0 {name=l394 lab=rangei}
@@ -184,37 +184,37 @@ C {lab_pin.sym} 3020 1470 0 1 {name=l397 lab=vdd}
 C {lab_pin.sym} 2980 1500 0 0 {name=l398 lab=vgf}
 C {lab_pin.sym} 3020 1530 0 1 {name=l399 lab=xla}
 C {lab_pin.sym} 3020 1500 0 1 {name=l400 lab=vdd}
-T {two array units: 125 nA high, 6.67 nA low} 3060 1480 0 0 0.2 0.2 {}
+T {two array units: 125 nA high, 5.81 nA low} 3060 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1650 0 0 {name=MPLA2 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1620 0 1 {name=l401 lab=vdd}
 C {lab_pin.sym} 2980 1650 0 0 {name=l402 lab=vgf}
 C {lab_pin.sym} 3020 1680 0 1 {name=l403 lab=xla}
 C {lab_pin.sym} 3020 1650 0 1 {name=l404 lab=vdd}
-T {two array units: 125 nA high, 6.67 nA low} 3060 1630 0 0 0.2 0.2 {}
+T {two array units: 125 nA high, 5.81 nA low} 3060 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1950 0 0 {name=MPLAC l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1920 0 1 {name=l405 lab=xla}
 C {lab_pin.sym} 2980 1950 0 0 {name=l406 lab=vcas}
 C {lab_pin.sym} 3020 1980 0 1 {name=l407 lab=ib_lpfa}
 C {lab_pin.sym} 3020 1950 0 1 {name=l408 lab=vdd}
-T {cascode W/L 1: off 94 pA at ff_hot, 1.4 % of 6.67 nA} 3060 1930 0 0 0.2 0.2 {}
+T {cascode W/L 1: off 94 pA at ff_hot, 1.6 % of 5.81 nA} 3060 1930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1500 0 0 {name=MPLB1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 1470 0 1 {name=l409 lab=vdd}
 C {lab_pin.sym} 3580 1500 0 0 {name=l410 lab=vgf}
 C {lab_pin.sym} 3620 1530 0 1 {name=l411 lab=xlb}
 C {lab_pin.sym} 3620 1500 0 1 {name=l412 lab=vdd}
-T {two array units: 125 nA high, 6.67 nA low} 3660 1480 0 0 0.2 0.2 {}
+T {two array units: 125 nA high, 5.81 nA low} 3660 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1650 0 0 {name=MPLB2 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 1620 0 1 {name=l413 lab=vdd}
 C {lab_pin.sym} 3580 1650 0 0 {name=l414 lab=vgf}
 C {lab_pin.sym} 3620 1680 0 1 {name=l415 lab=xlb}
 C {lab_pin.sym} 3620 1650 0 1 {name=l416 lab=vdd}
-T {two array units: 125 nA high, 6.67 nA low} 3660 1630 0 0 0.2 0.2 {}
+T {two array units: 125 nA high, 5.81 nA low} 3660 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1950 0 0 {name=MPLBC l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 1920 0 1 {name=l417 lab=xlb}
 C {lab_pin.sym} 3580 1950 0 0 {name=l418 lab=vcas}
 C {lab_pin.sym} 3620 1980 0 1 {name=l419 lab=ib_lpfb}
 C {lab_pin.sym} 3620 1950 0 1 {name=l420 lab=vdd}
-T {cascode W/L 1: off 94 pA at ff_hot, 1.4 % of 6.67 nA} 3660 1930 0 0 0.2 0.2 {}
+T {cascode W/L 1: off 94 pA at ff_hot, 1.6 % of 5.81 nA} 3660 1930 0 0 0.2 0.2 {}
 T {power-down pull-ups} 4200 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 100 0 0 {name=MPD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 70 0 1 {name=l421 lab=vdd}
@@ -389,3 +389,56 @@ C {lab_pin.sym} 6700 730 0 1 {name=l494 lab=vss}
 C {capa.sym} 6850 700 0 0 {name=Cw10 value=5f lvs_ignore=open}
 C {lab_pin.sym} 6850 670 0 1 {name=l495 lab=ib_bufb}
 C {lab_pin.sym} 6850 730 0 1 {name=l496 lab=vss}
+T {power-down ties of the cascode and array nodes} 4200 1400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1500 0 0 {name=MPD4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1470 0 1 {name=l540 lab=vdd}
+C {lab_pin.sym} 4180 1500 0 0 {name=l541 lab=pdb}
+C {lab_pin.sym} 4220 1530 0 1 {name=l542 lab=xm}
+C {lab_pin.sym} 4220 1500 0 1 {name=l543 lab=vdd}
+T {off 0.2 nA at ff_hot, under 0.2 % of its branch} 4260 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1650 0 0 {name=MPD5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1620 0 1 {name=l544 lab=vdd}
+C {lab_pin.sym} 4180 1650 0 0 {name=l545 lab=pdb}
+C {lab_pin.sym} 4220 1680 0 1 {name=l546 lab=xpre}
+C {lab_pin.sym} 4220 1650 0 1 {name=l547 lab=vdd}
+T {off 0.2 nA at ff_hot, under 0.2 % of its branch} 4260 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1800 0 0 {name=MPD6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1770 0 1 {name=l548 lab=vdd}
+C {lab_pin.sym} 4180 1800 0 0 {name=l549 lab=pdb}
+C {lab_pin.sym} 4220 1830 0 1 {name=l550 lab=xba}
+C {lab_pin.sym} 4220 1800 0 1 {name=l551 lab=vdd}
+T {off 0.2 nA at ff_hot, under 0.2 % of its branch} 4260 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1950 0 0 {name=MPD7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1920 0 1 {name=l552 lab=vdd}
+C {lab_pin.sym} 4180 1950 0 0 {name=l553 lab=pdb}
+C {lab_pin.sym} 4220 1980 0 1 {name=l554 lab=xbb}
+C {lab_pin.sym} 4220 1950 0 1 {name=l555 lab=vdd}
+T {off 0.2 nA at ff_hot, under 0.2 % of its branch} 4260 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 2100 0 0 {name=MPD8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 2070 0 1 {name=l556 lab=vdd}
+C {lab_pin.sym} 4180 2100 0 0 {name=l557 lab=pdb}
+C {lab_pin.sym} 4220 2130 0 1 {name=l558 lab=fsw}
+C {lab_pin.sym} 4220 2100 0 1 {name=l559 lab=vdd}
+T {off 0.2 nA at ff_hot into the 0.25 uA diode on the low range} 4260 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 2250 0 0 {name=MPD9 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 2220 0 1 {name=l568 lab=tiea}
+C {lab_pin.sym} 4180 2250 0 0 {name=l569 lab=pdb}
+C {lab_pin.sym} 4220 2280 0 1 {name=l570 lab=xla}
+C {lab_pin.sym} 4220 2250 0 1 {name=l571 lab=vdd}
+T {two 0.15/10 in series: off 1.7 pA at ff_hot into the low-range tail} 4260 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 2400 0 0 {name=MPD10 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 2370 0 1 {name=l572 lab=vdd}
+C {lab_pin.sym} 4180 2400 0 0 {name=l573 lab=pdb}
+C {lab_pin.sym} 4220 2430 0 1 {name=l574 lab=tiea}
+C {lab_pin.sym} 4220 2400 0 1 {name=l575 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 2550 0 0 {name=MPD11 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 2520 0 1 {name=l576 lab=tieb}
+C {lab_pin.sym} 4180 2550 0 0 {name=l577 lab=pdb}
+C {lab_pin.sym} 4220 2580 0 1 {name=l578 lab=xlb}
+C {lab_pin.sym} 4220 2550 0 1 {name=l579 lab=vdd}
+T {two 0.15/10 in series: off 1.7 pA at ff_hot into the low-range tail} 4260 2610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 2700 0 0 {name=MPD12 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 2670 0 1 {name=l580 lab=vdd}
+C {lab_pin.sym} 4180 2700 0 0 {name=l581 lab=pdb}
+C {lab_pin.sym} 4220 2730 0 1 {name=l582 lab=tieb}
+C {lab_pin.sym} 4220 2700 0 1 {name=l583 lab=vdd}

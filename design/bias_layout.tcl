@@ -444,6 +444,8 @@ set pmos_names [plain_row sg13_lv_pmos down [expr {[lindex $mirror_ring 2] + 2.6
     MPMC 2.5 1.25  MPPREC 5 1.25  MPBAC 1 1.25  MPBBC 1 1.25  MPLAC 1 1  MPLBC 1 1  MPCB 0.4 10
     MPRS 0.5 0.13  MPD1 0.15 0.13  MPD2 0.15 0.13  MPD3 0.15 0.13  MPP1 0.6 0.13
     MPP2 1.2 0.13  MPP3 1.2 0.13  MPRG1 0.6 0.13  MPRG2 0.6 0.13
+    MPD4 0.15 0.13  MPD5 0.15 0.13  MPD6 0.15 0.13  MPD7 0.15 0.13  MPD8 0.15 0.13
+    MPD9 0.15 10  MPD10 0.15 10  MPD11 0.15 10  MPD12 0.15 10
 }]
 
 # wire the PMOS row
@@ -453,6 +455,8 @@ foreach {name drain gate source} {
     MPLAC ib_lpfa vcas xla  MPLBC ib_lpfb vcas xlb  MPCB vcas vcas vdd  MPRS vgf rangei fsw
     MPD1 vgf pdb vdd  MPD2 vgm pdb vdd  MPD3 vcas pdb vdd  MPP1 pdb pd vdd  MPP2 rst pdb vdd
     MPP3 rstb rst vdd  MPRG1 rangeb range vdd  MPRG2 rangei rangeb vdd
+    MPD4 xm pdb vdd  MPD5 xpre pdb vdd  MPD6 xba pdb vdd  MPD7 xbb pdb vdd
+    MPD8 fsw pdb vdd
 } {
     foreach {term net} [list D $drain G $gate S $source] {
         if {$net in {vgf fsw xla xlb}} {
@@ -461,6 +465,17 @@ foreach {name drain gate source} {
             escape $name $term $net middle down
         }
     }
+}
+# wire the stacked ties of the filter tail nodes
+# Each pair meets in metal1 across the gap between them, so its middle net needs no track.
+foreach {lower upper net} {MPD9 MPD10 xla MPD11 MPD12 xlb} {
+    escape $lower D $net top up
+    escape $lower G pdb middle down
+    escape $upper G pdb middle down
+    escape $upper S vdd middle down
+    lassign $pin($lower,S) x1 y1
+    lassign $pin($upper,D) x2 y2
+    rect m1 $x1 [expr {$y1 - 0.1}] $x2 [expr {$y2 + 0.1}]
 }
 lassign [ring_around n 1.2 $pmos_names middle vdd] x1 y1 x2 y2
 lassign $mirror_ring mirror_x1 mirror_y1 mirror_x2 mirror_y2
@@ -473,8 +488,8 @@ set pmos_right $x2
 # dummy. Each set is point-symmetric about the array centre.
 puts "bias: filter tail array"
 set filter_pattern {
-    SSSSS SSDSS SSSSS SSSSS SASBS SSSSS SSSSS DSXSS
-    SSSSD SSSSS SSSSS SBSAS SSSSS SSSSS SSDSS SSSSS
+    SSSSS SSDSS SSSSS SSSSS SSSSS SASBS SSSSS SSSSS DSSSS
+    SSSSD SSSSS SSSSS SBSAS SSSSS SSSSS SSSSS SSDSS SSSSS
 }
 set filter_names [unit_array filter $filter_unit 13.0 73.0 9.4 1.8 $filter_pattern]
 array_columns filter $filter_pattern top vgf vdd {B xlb -2.4 A xla -1.8 S fsw -1.2 D vgf -0.6}

@@ -103,9 +103,9 @@ current by about 4 % per 100 mV of drain voltage even at L = 6 to 12 um, so sink
 Cascoded NMOS sinks, 0.5 um fingers for every master and output unit, and a cascode
 inside the master diode branch bring every output within 2 %.
 
-**Filter tail ratio 1.4 % low (open).** The array diode runs at 0.3 to 0.45 V across
-itself while the outputs run at 0.18 V, and the difference depends on the range, so
-the ratio is 18.5 instead of 18.75. A cascode bias that follows the range would fix it.
+**Filter tail ratio below its unit count (open).** The array diode runs at 0.3 to 0.45 V
+across itself while the outputs run at 0.18 V, and the difference depends on the range,
+so the ratio was 18.5 instead of 18.75 with 71 switched units. A cascode bias that follows the range would fix it.
 The ratio is well inside the specification's window.
 
 **vmid precharge slow at ss_cold (open).** vmid's source resistance is 2.0 MOhm at
@@ -115,10 +115,30 @@ ss_cold, so 45 pF of reset nodes that start at vss are still about 60 mV from vm
 
 **Array drawn as 75 separate units.** The filter array was first drawn as 75 unit
 devices, which made the bias bank half of the chain's devices and slowed every chain
-run. The four fixed units and the 71 switched units are each one multi-finger device
-now. The kit scales mismatch with the total gate area, so a group that is always in
-parallel keeps the statistics of its units, and the layout's unit devices merge back
-into these in LVS.
+run. The four fixed units and the switched units (71 then, 82 now) are each one
+multi-finger device. The kit scales mismatch with the total gate area, so a group that
+is always in parallel keeps the statistics of its units, and the layout's unit devices
+merge back into these in LVS.
+
+**Cascode nodes floated in power-down.** With pd high every PMOS gate of the bank sits
+at vdd, so the cascode nodes xm, xpre, xba, xbb, xla and xlb lay between two devices
+that were both off, and fsw between the off array and the range switch, which the
+controller holds open in reset. A deck of `lockin` that held pd high from time zero on a
+DC supply stopped with "timestep too small" at xlb. Seven PMOS ties (MPD4 to MPD8 and
+two stacks) now pull these nodes to vdd while pd is high. The ties of xla and xlb sit on
+the low-range tail of 5.8 nA, so each is two 0.15/10 devices in series, which leak 1.7 pA
+at ff_hot with pd low (3.1 pA for a single 0.15/10). The others are 0.15/0.13 and leak
+about 0.2 nA into branches of 0.1 uA or more. A true DC solution still fails at ss_cold,
+because of the preamplifier's pseudo-resistor nodes, and ngspice then finds the
+operating point with its default transient fallback.
+
+**Low-range bandwidth above 60 Hz in mismatch at ss_bcs.** With 71 switched units the
+low range was 50.9 Hz at ss_bcs and reached 61.5 Hz across 30 mismatch samples, while
+ff_wcs fell to 31.9 Hz. The spread is that of the four output units against the array,
+so the array was scaled rather than matched better. With 82 switched units the low
+range is 5.8 nA (86 units against 75), which puts the two crossings' sample extremes at
+equal margins in ratio from 60 Hz and 25 Hz. The high range is unchanged, and the
+nominal ratio rises from about 17 to about 19.5, near the middle of 15 to 24.
 
 ## Mixer
 
@@ -264,6 +284,12 @@ multi-finger devices and drops the dummies (`scripts/merge_extracted.py`), keepi
 every extracted capacitance. `lockin.toml` simulates that netlist, which signoff
 matches against the schematic before it is used. The same run then took 105 s and gave
 the same offset to 0.01 uV. `core.toml` keeps Magic's own unit-level extraction.
+
+**A redrawn cell kept its old devices.** The layout script loads its top cell by name,
+and Magic read the old bias.mag from build/layout, so the new devices came out unnamed
+beside the old ones (44 divider segments instead of 22). The extraction then took more
+than 15 minutes and found thick-oxide devices and rppd resistors. The Makefile now
+deletes a cell's .mag before its script runs.
 
 ## Simulation, continued
 
