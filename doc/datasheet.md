@@ -71,12 +71,50 @@ the simulation. From the kit's typical Liberty data it adds about 0.06 uA while 
 counts and about 0.015 uA once its clock is gated, which the supply-current figures do
 not include.
 
+### Starting a simulation
+
+A plain testbench can start the IP in power-down. Apply the supply as a DC source at its
+final value from time zero, feed 1 uA (within 10 %) into `iref` from its own supply, run
+`clk` and `clkb` from time zero, and hold `pd` high from time zero for at least 200 us.
+Release `pd` between two rising edges of `clk`. `range` may be at either level, because
+the controller holds the high range until `ready`. You need no nodeset, initial
+condition or supply ramp. Every node of the bias bank has a DC path while `pd` is high,
+and ngspice finds the operating point with its default settings, at ss_cold through its
+default transient fallback. Run the transient at reltol 5e-4 or tighter, because at 1e-3
+the time step can collapse a few microseconds after the release at ss_cold.
+
+In d_cosim a `pd` that is high at time zero reaches the controller with no event, so the
+controller's outputs are unknown until the first edge of `clk`. design/lockin.spice
+drives each unknown output at its reset level, which holds the chain in power-down from
+time zero.
+
+The `start` bench does exactly this, with `pd` released at 205 us and no tone, and reads
+the chain 0.2 ms after the release. The table gives its figures at each corner, with a
+DC supply and nominal reference, and with the reference 10 % low or high while a 10 mV
+supply ripple in phase with `clk` runs in series with the supply.
+
+| case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| input-referred offset, DC supply, mV | 0.0016 | -0.0001 | 0.0020 |
+| input-referred offset, iref 0.9 uA with ripple, mV | -0.0022 | -0.0034 | -0.0034 |
+| input-referred offset, iref 1.1 uA with ripple, mV | -0.0029 | -0.0039 | -0.0043 |
+| supply current running, DC supply, uA | 7.09 | 6.61 | 7.65 |
+| supply current running, iref 0.9 / 1.1 uA with ripple, uA | 6.48 / 7.71 | 6.02 / 7.20 | 7.01 / 8.30 |
+| supply current in power-down, DC supply, uA | 0.20 | 0.17 | 0.42 |
+
+These figures come from `signoff sim signoff/lockin.toml start --corner
+tt,ss_cold,ff_hot -j 2` on commit 862895c, with the filter, the bias bank and the
+buffers extracted and the preamplifier and the mixer as schematics, without mismatch.
+The nine runs took 253 s of CPU time. The rows `start_offset` and `start_supply` hold the
+offset within the specification's 1 mV and the running supply current within 4 to
+12 uA at every corner, and their `_iref_ripple` rows do the same for the other cases.
+
 ## Switching the range
 
 You can change `range` at any time, and no hold is needed. The filter state is
 continuous and the filter's DC gain is equal on both ranges, so the output does not
 step. After a change of tone on the low range the output settles with the filter's
-time constant of about 3.7 ms, and a large step is further limited by the filter's
+time constant of about 4.2 ms, and a large step is further limited by the filter's
 slew rate.
 
 ## Tone timing

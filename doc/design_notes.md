@@ -317,6 +317,15 @@ a run whose time step collapses at the relaxed tolerance is run once more at the
 configured reltol of 1e-4, and only the second run counts. Its first log is kept beside
 it.
 
+**The start bench lost its time step on clk edges.** A start from pd held high at time
+zero takes the operating point that ngspice finds alone. At reltol 1e-3 the time step
+collapsed 3.5 us after the release at ss_cold (iref 10 % high with the new bias bank,
+10 % low with the old one). At 5e-4 the three nominal runs went through, but with the
+10 mV ripple stepping at the same instants as clk the step collapsed on a rising clk
+edge 65 to 105 us after the release at ss_cold and ff_hot with iref 10 % high, and at
+1e-4 it collapsed once at tt. Any change to the run moves the failure. The ripple now
+steps 20 ns after each clk edge, and the nine runs of the bench go through at 5e-4.
+
 ## Settle controller and its control lines
 
 **Re-centring from a boosted pseudo-resistor bias pulled vmid down.** The first
