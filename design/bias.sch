@@ -159,19 +159,19 @@ C {lab_pin.sym} 1980 900 0 0 {name=l90 lab=vcas}
 C {lab_pin.sym} 2020 930 0 1 {name=l91 lab=vcas}
 C {lab_pin.sym} 2020 900 0 1 {name=l92 lab=vdd}
 T {W/L 1/25, strong inversion: unit VSD 0.17 to 0.2 V} 2060 880 0 0 0.2 0.2 {}
-T {filter tail array, 4 units fixed and 82 switched by range} 0 1400 0 0 0.3 0.3 {}
+T {filter tail array, 4 units fixed and 80 switched by range} 0 1400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPFD l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=l94 lab=vgf}
 C {lab_pin.sym} 20 1530 0 1 {name=l95 lab=vgf}
 C {lab_pin.sym} 20 1500 0 1 {name=l96 lab=vdd}
-T {four units of W/L 1/8 in one device: 62.5 nA each high, 2.9 nA low} 60 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MPFS l=8u w=82u ng=82 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four units of W/L 1/8 in one device: 62.5 nA each high, 3.0 nA low} 60 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MPFS l=8u w=80u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} -20 1700 0 0 {name=l110 lab=vgf}
 C {lab_pin.sym} 20 1730 0 1 {name=l111 lab=fsw}
 C {lab_pin.sym} 20 1700 0 1 {name=l112 lab=vdd}
-T {82 units of W/L 1/8 in one device, in on the low range; the mismatch scales with its area} 60 1680 0 0 0.2 0.2 {}
+T {80 units of W/L 1/8 in one device, in on the low range; the mismatch scales with its area} 60 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1500 0 0 {name=MPRS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 1470 0 1 {name=l393 lab=fsw}
 C {lab_pin.sym} 2480 1500 0 0 {name=l394 lab=rangei}
@@ -184,37 +184,37 @@ C {lab_pin.sym} 3020 1470 0 1 {name=l397 lab=vdd}
 C {lab_pin.sym} 2980 1500 0 0 {name=l398 lab=vgf}
 C {lab_pin.sym} 3020 1530 0 1 {name=l399 lab=xla}
 C {lab_pin.sym} 3020 1500 0 1 {name=l400 lab=vdd}
-T {two array units: 125 nA high, 5.81 nA low} 3060 1480 0 0 0.2 0.2 {}
+T {two array units: 125 nA high, 5.95 nA low} 3060 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1650 0 0 {name=MPLA2 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1620 0 1 {name=l401 lab=vdd}
 C {lab_pin.sym} 2980 1650 0 0 {name=l402 lab=vgf}
 C {lab_pin.sym} 3020 1680 0 1 {name=l403 lab=xla}
 C {lab_pin.sym} 3020 1650 0 1 {name=l404 lab=vdd}
-T {two array units: 125 nA high, 5.81 nA low} 3060 1630 0 0 0.2 0.2 {}
+T {two array units: 125 nA high, 5.95 nA low} 3060 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1950 0 0 {name=MPLAC l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1920 0 1 {name=l405 lab=xla}
 C {lab_pin.sym} 2980 1950 0 0 {name=l406 lab=vcas}
 C {lab_pin.sym} 3020 1980 0 1 {name=l407 lab=ib_lpfa}
 C {lab_pin.sym} 3020 1950 0 1 {name=l408 lab=vdd}
-T {cascode W/L 1: off 94 pA at ff_hot, 1.6 % of 5.81 nA} 3060 1930 0 0 0.2 0.2 {}
+T {cascode W/L 1: off 94 pA at ff_hot, 1.6 % of 5.95 nA} 3060 1930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1500 0 0 {name=MPLB1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 1470 0 1 {name=l409 lab=vdd}
 C {lab_pin.sym} 3580 1500 0 0 {name=l410 lab=vgf}
 C {lab_pin.sym} 3620 1530 0 1 {name=l411 lab=xlb}
 C {lab_pin.sym} 3620 1500 0 1 {name=l412 lab=vdd}
-T {two array units: 125 nA high, 5.81 nA low} 3660 1480 0 0 0.2 0.2 {}
+T {two array units: 125 nA high, 5.95 nA low} 3660 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1650 0 0 {name=MPLB2 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 1620 0 1 {name=l413 lab=vdd}
 C {lab_pin.sym} 3580 1650 0 0 {name=l414 lab=vgf}
 C {lab_pin.sym} 3620 1680 0 1 {name=l415 lab=xlb}
 C {lab_pin.sym} 3620 1650 0 1 {name=l416 lab=vdd}
-T {two array units: 125 nA high, 5.81 nA low} 3660 1630 0 0 0.2 0.2 {}
+T {two array units: 125 nA high, 5.95 nA low} 3660 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1950 0 0 {name=MPLBC l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 1920 0 1 {name=l417 lab=xlb}
 C {lab_pin.sym} 3580 1950 0 0 {name=l418 lab=vcas}
 C {lab_pin.sym} 3620 1980 0 1 {name=l419 lab=ib_lpfb}
 C {lab_pin.sym} 3620 1950 0 1 {name=l420 lab=vdd}
-T {cascode W/L 1: off 94 pA at ff_hot, 1.6 % of 5.81 nA} 3660 1930 0 0 0.2 0.2 {}
+T {cascode W/L 1: off 94 pA at ff_hot, 1.6 % of 5.95 nA} 3660 1930 0 0 0.2 0.2 {}
 T {power-down pull-ups} 4200 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 100 0 0 {name=MPD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 70 0 1 {name=l421 lab=vdd}

@@ -488,8 +488,8 @@ set pmos_right $x2
 # dummy. Each set is point-symmetric about the array centre.
 puts "bias: filter tail array"
 set filter_pattern {
-    SSSSS SSDSS SSSSS SSSSS SSSSS SASBS SSSSS SSSSS DSSSS
-    SSSSD SSSSS SSSSS SBSAS SSSSS SSSSS SSSSS SSDSS SSSSS
+    SSSSS SSDSS SSSSS SSSSS SSSSS SASBS SSSSS SSSSS DSXSS
+    SSXSD SSSSS SSSSS SBSAS SSSSS SSSSS SSSSS SSDSS SSSSS
 }
 set filter_names [unit_array filter $filter_unit 13.0 73.0 9.4 1.8 $filter_pattern]
 array_columns filter $filter_pattern top vgf vdd {B xlb -2.4 A xla -1.8 S fsw -1.2 D vgf -0.6}
