@@ -42,12 +42,15 @@ corners. Slow devices at low supply and cold is ss_cold itself, which CI runs.
      - 70 C
      - wcs
 
-``make crossings`` ran on commit 8522175, with the filter, the bias bank and the
-buffers extracted and the preamplifier and mixer as schematics. The ``noise`` figures
-come from a second run of that bench alone (``signoff sim
-signoff/crossings/crossings.toml noise --corner
-ss_high_vdd,ff_low_vdd,ss_bcs,ff_wcs``), made with the bench as mended below (commit
-7cb69da). The circuits are those of 3179c30.
+The ``chain`` and ``stability`` figures come from ``make crossings`` run with -j 2
+(``signoff sim signoff/crossings/crossings.toml lpf_ac stability noise chain --corner
+ss_high_vdd,ff_low_vdd,ss_bcs,ff_wcs --out build/crossings -j 2``) on commit 862895c,
+with the settle controller in ``lockin``. The ``lpf_ac`` and ``noise`` figures come from
+the same command limited to those two benches on commit 9e20c70, whose filter tail
+array has 80 switched units instead of 82. That change touches the low range only,
+which ``chain`` and ``stability`` do not use. The filter, the bias bank and the buffers
+are extracted, and the preamplifier and the mixer are schematics. The mismatch samples
+are those of ``lpf_ac``, 30 at each crossing.
 
 Results
 -------
@@ -63,70 +66,76 @@ Results
      - ff_wcs
    * - conversion gain, 2 mV, at 1.5 ms (``chain``)
      - 34 to 46
-     - 40.60
-     - 39.57
-     - 40.32
-     - 40.05 (see below)
+     - 40.82
+     - 39.77
+     - 40.40
+     - 40.06
    * - gain in antiphase (``chain``)
      - -46 to -34
-     - -40.60
-     - -39.57
-     - -40.32
-     - -40.06 (see below)
+     - -40.81
+     - -39.77
+     - -40.39
+     - -40.05
    * - output drift from 1.41 to 1.51 ms, % (``chain``)
      - under 0.5 for a settled gain
-     - 0.27
-     - 0.36
-     - 0.12
-     - 0.21 (see below)
+     - 0.10
+     - 0.09
+     - 0.03
+     - 0.22
    * - supply current, uA (``chain``)
      - at most 12
-     - 6.93
-     - 7.33
-     - 6.73
-     - 7.49
+     - 6.92
+     - 7.35
+     - 6.72
+     - 7.52
    * - preamplifier settling error, % (``chain``)
      - at most 5
-     - 0.31
-     - 0.36
-     - 0.32
-     - 0.31
+     - 0.20
+     - 0.26
+     - 0.22
+     - 0.19
    * - low-range bandwidth, Hz (``lpf_ac``)
      - 25 to 60
-     - 42.7
-     - 42.3
-     - 50.9
-     - 35.4
+     - 38.2
+     - 37.7
+     - 45.5
+     - 31.6
    * - high-range bandwidth, Hz (``lpf_ac``)
      - 500 to 1100
      - 722
-     - 720
+     - 719
      - 857
-     - 604
+     - 603
    * - bandwidth ratio (``lpf_ac``)
      - 15 to 24
-     - 16.89
-     - 17.03
-     - 16.83
-     - 17.05
+     - 18.91
+     - 19.09
+     - 18.84
+     - 19.10
    * - bandwidth ratio, 30 mismatch samples (``lpf_ac``)
      - 15 to 24
-     - 16.37 to 17.60
-     - 16.63 to 17.61
-     - 16.31 to 17.53
-     - 16.64 to 17.62
+     - 18.49 to 19.54
+     - 18.76 to 19.58
+     - 18.42 to 19.46
+     - 18.77 to 19.59
    * - low-range bandwidth, 30 mismatch samples, Hz (``lpf_ac``, no row)
      - 
-     - 37.5 to 51.7
-     - 38.1 to 49.2
-     - 44.8 to 61.5
-     - 31.9 to 41.3
+     - 30.8 to 48.0
+     - 31.7 to 45.3
+     - 36.7 to 57.2
+     - 26.5 to 38.0
+   * - high-range bandwidth, 30 mismatch samples, Hz (``lpf_ac``, no row)
+     - 
+     - 601 to 888
+     - 620 to 851
+     - 714 to 1054
+     - 519 to 714
    * - filter DC gain, low over high range (``lpf_ac``)
      - 0.98 to 1.02
      - 1.0002
-     - 0.9979
+     - 0.9976
      - 1.0003
-     - 0.9969
+     - 0.9965
    * - filter's smallest VDS margin, high range, mV (``lpf_ac``)
      - 
      - 162
@@ -135,20 +144,20 @@ Results
      - 293
    * - input noise, uV rms (``noise``)
      - at most 5
-     - 2.26
-     - 2.52
-     - 2.42
-     - 2.35
+     - 2.23
+     - 2.48
+     - 2.38
+     - 2.32
    * - preamplifier input noise at 100 kHz, nV/rtHz (``noise``)
      - 
      - 38.3
-     - 48.3
+     - 48.4
      - 39.9
-     - 46.6
+     - 46.7
    * - preamplifier phase margin, deg (``stability``)
      - at least 60
      - 92.6
-     - 90.4
+     - 90.5
      - 91.2
      - 91.7
    * - preamplifier's smallest VDS margin, mV (``stability``)
@@ -191,11 +200,17 @@ gain there (39.57 at 1.51 ms). The high-range filter is slowest at this crossing
 filters followed its decay with the preamplifier's high-pass time constant. With the
 controller's follower and re-centring in ``lockin``, ``chain`` at ff_wcs gives 40.05 in
 phase and -40.06 in antiphase, a drift of 0.21 % and 7.52 uA (``signoff sim
-signoff/crossings/crossings.toml chain --corner ff_wcs``, commit 9bdd6b9). The other
-columns of this table were not rerun with the controller.
+signoff/crossings/crossings.toml chain --corner ff_wcs``, commit 9bdd6b9). Every
+column of the table above now comes from ``lockin`` with the controller.
 
-**Low-range bandwidth spread at ss_bcs.** The nominal low-range bandwidth is 50.9 Hz
-at ss_bcs. Across the 30 mismatch samples it reaches 61.5 Hz, above the 60 Hz of
-the specification's row, which is judged on the nominal runs at each corner. The
-spread (sigma 4.0 Hz) comes from the four fixed units of the bias bank's division
-array, which set the low-range tail. It is on the pending list as a design target.
+**Low-range bandwidth spread at ss_bcs.** With 71 switched units in the bias bank's
+division array the nominal low-range bandwidth was 50.9 Hz at ss_bcs, and across the
+30 mismatch samples it reached 61.5 Hz, above the 60 Hz of the specification's row,
+while ff_wcs fell to 31.9 Hz (commit 8522175). The array now has 80 switched units, which
+lowers the low-range tail by 75/84 and leaves the high range alone. A first step to
+82 units gave 35.8 to 55.9 Hz at ss_bcs and 25.9 to 37.1 Hz at ff_wcs (commit 862895c),
+and 80 units give 36.7 to 57.2 Hz and 26.5 to 38.0 Hz, so that both ends keep about 5 %
+from the limits. The spread itself (sigma 8 % at ss_bcs) did not change. It comes from
+the output units of the array and from the filter's own current division, and it is
+common to both ranges, as the high range's 519 to 1054 Hz across the samples shows.
+Larger output units would narrow it, and that stays on the pending list.

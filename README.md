@@ -19,7 +19,7 @@ A capacitive-feedback preamplifier (gain 41.5 at 100 kHz) drives an NRZ passive 
 the preamplifier onto hold node A while `clk` is high and onto hold node B while it is
 low. Each hold node feeds a first-order gm-C filter whose subthreshold OTA divides its
 signal current by 20 (4:1 in the input stage, 5:1 in the output mirrors), so a 20 pF
-capacitor sets the corner from a tail of 5.8 nA or 125 nA. Two unity-gain buffers drive
+capacitor sets the corner from a tail of 6.0 nA or 125 nA. Two unity-gain buffers drive
 the ADC. The output `outp - outn` is positive when the tone is high while `clk` is high.
 
 ## Ports
@@ -189,7 +189,7 @@ yet and are simulated from their schematics with estimated wire loads.
 | cell | size | matched groups |
 |---|---|---|
 | `lpf` | 120.2 um by 160.5 um | 4:1 input split in one common-centroid group with end dummies; 5:1 PMOS mirrors as interdigitated 0.5 um by 10 um fingers with dummies; 20 pF as a 4 by 4 array of 28.85 um MIM units on one bottom-plate sheet on vss |
-| `bias` | 206.6 um by 109.0 um | 90-unit division array (4 diode, 82 switched, 4 output units) point-symmetric inside a dummy ring; PMOS master mirror and NMOS sinks common-centroid with dummies; the vmid divider as two interleaved sets of ten rhigh segments |
+| `bias` | 206.6 um by 109.0 um | 90-place division array (4 diode, 80 switched, 4 output units and 2 dummies) point-symmetric inside a dummy ring; PMOS master mirror and NMOS sinks common-centroid with dummies; the vmid divider as two interleaved sets of ten rhigh segments |
 | `outbuf` | 34.7 um by 32.4 um | input pair ABBA with dummies; PMOS mirrors and the thick-oxide fold mirror side by side with dummies |
 
 Guard rings surround the subthreshold devices. The plots in doc/img come from

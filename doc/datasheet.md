@@ -91,7 +91,8 @@ time zero.
 The `start` bench does exactly this, with `pd` released at 205 us and no tone, and reads
 the chain 0.2 ms after the release. The table gives its figures at each corner, with a
 DC supply and nominal reference, and with the reference 10 % low or high while a 10 mV
-supply ripple in phase with `clk` runs in series with the supply.
+supply ripple in phase with `clk` (stepping 20 ns after each edge) runs in series with
+the supply.
 
 | case | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -103,9 +104,9 @@ supply ripple in phase with `clk` runs in series with the supply.
 | supply current in power-down, DC supply, uA | 0.20 | 0.17 | 0.42 |
 
 These figures come from `signoff sim signoff/lockin.toml start --corner
-tt,ss_cold,ff_hot -j 2` on commit 862895c, with the filter, the bias bank and the
+tt,ss_cold,ff_hot -j 2` on commit 9e20c70, with the filter, the bias bank and the
 buffers extracted and the preamplifier and the mixer as schematics, without mismatch.
-The nine runs took 253 s of CPU time. The rows `start_offset` and `start_supply` hold the
+The nine runs took 270 s of CPU time. The rows `start_offset` and `start_supply` hold the
 offset within the specification's 1 mV and the running supply current within 4 to
 12 uA at every corner, and their `_iref_ripple` rows do the same for the other cases.
 
@@ -114,7 +115,7 @@ offset within the specification's 1 mV and the running supply current within 4 t
 You can change `range` at any time, and no hold is needed. The filter state is
 continuous and the filter's DC gain is equal on both ranges, so the output does not
 step. After a change of tone on the low range the output settles with the filter's
-time constant of about 4.2 ms, and a large step is further limited by the filter's
+time constant of about 4.1 ms, and a large step is further limited by the filter's
 slew rate.
 
 ## Tone timing

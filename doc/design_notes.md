@@ -115,7 +115,7 @@ ss_cold, so 45 pF of reset nodes that start at vss are still about 60 mV from vm
 
 **Array drawn as 75 separate units.** The filter array was first drawn as 75 unit
 devices, which made the bias bank half of the chain's devices and slowed every chain
-run. The four fixed units and the switched units (71 then, 82 now) are each one
+run. The four fixed units and the switched units (71 then, 80 now) are each one
 multi-finger device. The kit scales mismatch with the total gate area, so a group that
 is always in parallel keeps the statistics of its units, and the layout's unit devices
 merge back into these in LVS.
@@ -126,7 +126,7 @@ that were both off, and fsw between the off array and the range switch, which th
 controller holds open in reset. A deck of `lockin` that held pd high from time zero on a
 DC supply stopped with "timestep too small" at xlb. Seven PMOS ties (MPD4 to MPD8 and
 two stacks) now pull these nodes to vdd while pd is high. The ties of xla and xlb sit on
-the low-range tail of 5.8 nA, so each is two 0.15/10 devices in series, which leak 1.7 pA
+the low-range tail of 6.0 nA, so each is two 0.15/10 devices in series, which leak 1.7 pA
 at ff_hot with pd low (3.1 pA for a single 0.15/10). The others are 0.15/0.13 and leak
 about 0.2 nA into branches of 0.1 uA or more. A true DC solution still fails at ss_cold,
 because of the preamplifier's pseudo-resistor nodes, and ngspice then finds the
@@ -134,11 +134,12 @@ operating point with its default transient fallback.
 
 **Low-range bandwidth above 60 Hz in mismatch at ss_bcs.** With 71 switched units the
 low range was 50.9 Hz at ss_bcs and reached 61.5 Hz across 30 mismatch samples, while
-ff_wcs fell to 31.9 Hz. The spread is that of the four output units against the array,
-so the array was scaled rather than matched better. With 82 switched units the low
-range is 5.8 nA (86 units against 75), which puts the two crossings' sample extremes at
-equal margins in ratio from 60 Hz and 25 Hz. The high range is unchanged, and the
-nominal ratio rises from about 17 to about 19.5, near the middle of 15 to 24.
+ff_wcs fell to 31.9 Hz. The spread comes from the output units and the filter's own
+division and is common to both ranges, so the array was scaled rather than matched
+better. 82 switched units gave 55.9 Hz at ss_bcs and 25.9 Hz at ff_wcs across the
+samples, and 80 units (6.0 nA, 84 units against 75, two dummies in the array) give
+57.2 Hz and 26.5 Hz, about 5 % from each limit. The high range is unchanged, and the
+nominal ratio rises from about 17 to about 19, near the middle of 15 to 24.
 
 ## Mixer
 
