@@ -124,8 +124,9 @@ merge back into these in LVS.
 at vdd, so the cascode nodes xm, xpre, xba, xbb, xla and xlb lay between two devices
 that were both off, and fsw between the off array and the range switch, which the
 controller holds open in reset. A deck of `lockin` that held pd high from time zero on a
-DC supply stopped with "timestep too small" at xlb. Seven PMOS ties (MPD4 to MPD8 and
-two stacks) now pull these nodes to vdd while pd is high. The ties of xla and xlb sit on
+DC supply stopped with "timestep too small" at xlb. PMOS ties now pull these seven
+nodes to vdd while pd is high (MPD4 to MPD8, and the stacks MPD9 with MPD10 and MPD11
+with MPD12). The ties of xla and xlb sit on
 the low-range tail of 6.0 nA, so each is two 0.15/10 devices in series, which leak 1.7 pA
 at ff_hot with pd low (3.1 pA for a single 0.15/10). The others are 0.15/0.13 and leak
 about 0.2 nA into branches of 0.1 uA or more. A true DC solution still fails at ss_cold,
