@@ -103,9 +103,9 @@ current by about 4 % per 100 mV of drain voltage even at L = 6 to 12 um, so sink
 Cascoded NMOS sinks, 0.5 um fingers for every master and output unit, and a cascode
 inside the master diode branch bring every output within 2 %.
 
-**Filter tail ratio 1.4 % low (open).** The array diode runs at 0.3 to 0.45 V across
-itself while the outputs run at 0.18 V, and the difference depends on the range, so
-the ratio is 18.5 instead of 18.75. A cascode bias that follows the range would fix it.
+**Filter tail ratio below its unit count (open).** The array diode runs at 0.3 to 0.45 V
+across itself while the outputs run at 0.18 V, and the difference depends on the range,
+so the ratio was 18.5 instead of 18.75 with 71 switched units. A cascode bias that follows the range would fix it.
 The ratio is well inside the specification's window.
 
 **vmid precharge slow at ss_cold (open).** vmid's source resistance is 2.0 MOhm at
@@ -115,10 +115,32 @@ ss_cold, so 45 pF of reset nodes that start at vss are still about 60 mV from vm
 
 **Array drawn as 75 separate units.** The filter array was first drawn as 75 unit
 devices, which made the bias bank half of the chain's devices and slowed every chain
-run. The four fixed units and the 71 switched units are each one multi-finger device
-now. The kit scales mismatch with the total gate area, so a group that is always in
-parallel keeps the statistics of its units, and the layout's unit devices merge back
-into these in LVS.
+run. The four fixed units and the switched units (71 then, 80 now) are each one
+multi-finger device. The kit scales mismatch with the total gate area, so a group that
+is always in parallel keeps the statistics of its units, and the layout's unit devices
+merge back into these in LVS.
+
+**Cascode nodes floated in power-down.** With pd high every PMOS gate of the bank sits
+at vdd, so the cascode nodes xm, xpre, xba, xbb, xla and xlb lay between two devices
+that were both off, and fsw between the off array and the range switch, which the
+controller holds open in reset. A deck of `lockin` that held pd high from time zero on a
+DC supply stopped with "timestep too small" at xlb. PMOS ties now pull these seven
+nodes to vdd while pd is high (MPD4 to MPD8, and the stacks MPD9 with MPD10 and MPD11
+with MPD12). The ties of xla and xlb sit on
+the low-range tail of 6.0 nA, so each is two 0.15/10 devices in series, which leak 1.7 pA
+at ff_hot with pd low (3.1 pA for a single 0.15/10). The others are 0.15/0.13 and leak
+about 0.2 nA into branches of 0.1 uA or more. A true DC solution still fails at ss_cold,
+because of the preamplifier's pseudo-resistor nodes, and ngspice then finds the
+operating point with its default transient fallback.
+
+**Low-range bandwidth above 60 Hz in mismatch at ss_bcs.** With 71 switched units the
+low range was 50.9 Hz at ss_bcs and reached 61.5 Hz across 30 mismatch samples, while
+ff_wcs fell to 31.9 Hz. The spread comes from the output units and the filter's own
+division and is common to both ranges, so the array was scaled rather than matched
+better. 82 switched units gave 55.9 Hz at ss_bcs and 25.9 Hz at ff_wcs across the
+samples, and 80 units (6.0 nA, 84 units against 75, two dummies in the array) give
+57.2 Hz and 26.5 Hz, about 5 % from each limit. The high range is unchanged, and the
+nominal ratio rises from about 17 to about 19, near the middle of 15 to 24.
 
 ## Mixer
 
@@ -266,6 +288,12 @@ every extracted capacitance. `lockin.toml` simulates that netlist, which signoff
 matches against the schematic before it is used. The same run then took 105 s and gave
 the same offset to 0.01 uV. `core.toml` keeps Magic's own unit-level extraction.
 
+**A redrawn cell kept its old devices.** The layout script loads its top cell by name,
+and Magic read the old bias.mag from build/layout, so the new devices came out unnamed
+beside the old ones (44 divider segments instead of 22). The extraction then took more
+than 15 minutes and found thick-oxide devices and rppd resistors. The Makefile now
+deletes a cell's .mag before its script runs.
+
 ## Simulation, continued
 
 **A reset undid the relaxed tolerance.** `option reltol=1e-3` in a control block holds
@@ -341,6 +369,15 @@ each with its own exponential missed by 0.008 mV, since their common mode rises 
 then falls. A 0.2 ms operating-point transient moved the record by 0.002 mV, while
 10 us steps over the 1 ms gave the same record as 1 us steps in a seventh of the
 iterations.
+
+**The start bench lost its time step on clk edges.** A start from pd held high at time
+zero takes the operating point that ngspice finds alone. At reltol 1e-3 the time step
+collapsed 3.5 us after the release at ss_cold (iref 10 % high with the new bias bank,
+10 % low with the old one). At 5e-4 the three nominal runs went through, but with the
+10 mV ripple stepping at the same instants as clk the step collapsed on a rising clk
+edge 65 to 105 us after the release at ss_cold and ff_hot with iref 10 % high, and at
+1e-4 it collapsed once at tt. Any change to the run moves the failure. The ripple now
+steps 20 ns after each clk edge, and the nine runs of the bench go through at 5e-4.
 
 ## Settle controller and its control lines
 
