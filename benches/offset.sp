@@ -19,7 +19,7 @@ option trtol=20
 * Start from the power-down state. The DC solution of the unbiased cells does not
 * converge, so the operating point is a 1 ms transient with the sources held. Steps of
 * 10 us give the same state as steps of 1 us in a seventh of the iterations.
-optran 0 0 0 10u 1m 0
+optran 0 0 0 1u 1m 0
 
 * Stop at 0.4 ms. settled_read fits the output's settling and reads the 1.01 to 1.02 ms
 * window from it, or runs this deck again to 1.02 ms when the fit is not trustworthy.
