@@ -18,7 +18,7 @@ option reltol=1e-3
 option trtol=20
 * Start from the power-down state. The DC solution of the unbiased cells does not
 * converge, so the operating point is a 1 ms transient with the sources held. Steps of
-* 10 us give the same state as steps of 1 us in a seventh of the iterations.
+* 10 us failed on one mismatch sample, where 1 us steps converge.
 optran 0 0 0 1u 1m 0
 
 * Stop at 0.4 ms. settled_read fits the output's settling and reads the 1.01 to 1.02 ms

@@ -366,9 +366,13 @@ saved 13 % and moved the record by 0.003 mV at 0.45 ms. A strict tolerance throu
 the release and a relaxed one after it cannot be had in one run, because a transient
 stopped with `stop when` keeps its tolerance when it resumes. Fitting `outp` and `outn`
 each with its own exponential missed by 0.008 mV, since their common mode rises and
-then falls. A 0.2 ms operating-point transient moved the record by 0.002 mV, while
-10 us steps over the 1 ms gave the same record as 1 us steps in a seventh of the
-iterations.
+then falls. A 0.2 ms operating-point transient moved the record by 0.002 mV. Steps of
+10 us over the 1 ms gave the same record as 1 us steps in a seventh of the iterations,
+but once the mixer's stack nodes carried their wire loads the 10 us operating point
+failed on one of the 30 samples at 27 C ("timestep too small", sample 26, and sample 4
+once the bias bank had its power-down ties), so the offset runs solve it in 1 us steps
+again, which converged on all 30 (`signoff sim signoff/lockin.toml offset --corner tt
+--at temp=27`, commits 351781c and 9396aaa).
 
 **The start bench lost its time step on clk edges.** A start from pd held high at time
 zero takes the operating point that ngspice finds alone. At reltol 1e-3 the time step
