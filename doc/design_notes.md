@@ -372,7 +372,7 @@ but once the mixer's stack nodes carried their wire loads the 10 us operating po
 failed on one of the 30 samples at 27 C ("timestep too small", sample 26, and sample 4
 once the bias bank had its power-down ties), so the offset runs solve it in 1 us steps
 again, which converged on all 30 (`signoff sim signoff/lockin.toml offset --corner tt
---at temp=27`, commits 351781c and 9396aaa).
+--at temp=27`, the failures before commit 9396aaa and the 30 runs on it).
 
 **The start bench lost its time step on clk edges.** A start from pd held high at time
 zero takes the operating point that ngspice finds alone. At reltol 1e-3 the time step
