@@ -351,3 +351,149 @@ gate, the mixer's third NAND input with its break-before-make, the follower loop
 stability (about 0.8 MHz crossover with 85 to 100 deg of margin), the leakage of the new
 open switches, the recovery of the pseudo-resistor gate references, the simulator's
 start with the logic, the pd pulse inside ``chain``, and the offset runs at trtol 20.
+
+After the chain was signed off it was run again on a clean clone, held-out runs of
+``lockin`` with its controller were made at tt, ss_cold and ff_hot, one reviewer who had
+no part in the design read the plans for the drawn preamplifier and mixer and for the
+second channel, and a second one read the three drawn cells' scripts with their
+extracted and merged netlists. The findings follow the earlier numbering. Those on the
+second channel and on the drawn cells name the work that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R31
+     - With two tones, each channel's hold nodes carry the other channel's tone. 2 mV
+       of tone 2 is a 50 kHz square of about +/-41.5 mV on channel 1's hold nodes,
+       which the filter input pair sees whole, so its gm falls to about 0.7 and the
+       bandwidths, offsets and settling follow. A run of ``lockin`` at tt with a second
+       2 mV tone at 50 kHz read 39.50 against 40.39.
+     - serious
+     - The dual's mixer gives each path a second hold capacitor, at least five times
+       the hold MIM, that shares charge with the hold node once a period while it holds
+       and drives the filter. ``lockin`` keeps its mixer.
+     - Not built yet. The dual's mixer cell with a short bench of each filter input's
+       residual swing (row ``filter_swing_pct``) and the crosstalk rows come with
+       ``lockin_dual``.
+   * - R32
+     - CI time. The clean-clone run took 137 CPU-minutes on one machine and 196 on
+       another of the same kind, and the second channel adds about 50, more than a
+       2-core machine finishes in 120 minutes.
+     - serious
+     - CI is budgeted in CPU-minutes scaled by one offset run at tt on the machine
+       that measures it: 100 on the faster machine before the preamplifier and mixer
+       are drawn, 150 with the second channel. The offset runs stop at 0.4 ms and read the
+       1.02 ms window from a fit of their settling, checked sample by sample against
+       full-length runs (at most 0.0041 mV apart), and ``clk_start`` and the model's
+       ``lockin_core`` run are read the same way.
+     - The clean-clone CI run and its per-bench table in :doc:`cpu_time`.
+   * - R33
+     - ``lockin_dual`` in power-down would reset four 20 pF filter capacitors to vmid,
+       86 pF through about 2 MOhm, so 200 us after power-up the preamplifier's
+       non-inverting input is released 74 to 112 mV from vmid and its output leaves its
+       linear range with both tones.
+     - serious
+     - Reset each filter pair's outputs to each other, or precharge vmid more strongly
+       while pd is high, or state a longer minimum power-down time.
+     - Not built yet. A wake of ``lockin_dual`` from a supply ramp with both tones at
+       every corner comes with it.
+   * - R34
+     - ``en2`` raised late in a wake, or after ``ready``, reaches no clocked logic,
+       because every register runs on the gated clock.
+     - serious
+     - Synchronise ``en2`` on the ungated clock, restart channel 2's count and range
+       hold on its rise, and raise ``ready`` once channel 1 is done and channel 2 is
+       done or off.
+     - Not built yet. ``logic_tb`` with ``en2`` rising during the wake and after
+       ``ready`` comes with the controller's change.
+   * - R35
+     - A testbench that holds pd high from time zero with a DC supply found no
+       operating point ("timestep too small" at ``xcore.xbias.xlb``, a cascode node
+       between two PMOS devices that are both off in power-down).
+     - moderate
+     - PMOS ties pull the bias bank's cascode nodes (xm, xpre, xba, xbb, xla, xlb) and
+       the switched array node fsw to vdd while pd is high. The ties on the low-range
+       tails are two long devices in series, which leak under 2 pA at ff_hot. The
+       datasheet gives the start recipe.
+     - ``start`` (rows ``start_offset``, ``start_supply`` and their ``_iref_ripple``
+       companions): ``lockin`` from pd held high from time zero on a DC supply, released
+       after 200 us, at every corner, with iref 10 % low and high and a 10 mV supply
+       ripple in phase with clk.
+   * - R36
+     - With two mixers on its output, the preamplifier's closed-loop time constant is
+       about 0.45 us at ff_hot before extraction, at the plan's limit.
+     - moderate
+     - Bias the preamplifier higher in ``lockin_dual`` or trim its load.
+     - Not built yet. Row ``preamp_time_constant_dual`` at every corner comes with
+       ``lockin_dual``.
+   * - R37
+     - At ss_cold a 3.5 mV tone stopped the simulation with a collapsed time step
+       0.34 ms into the transient, and ``make chain-5mv`` stopped the same way at 5 mV,
+       on a clk rising edge with the preamplifier and the hold nodes within 90 mV of
+       vmid.
+     - serious
+     - The mixer's NAND stack nodes, which had no wire load and floated past the rails
+       between edges, carry 0.5 fF each, and the four stopped cases run through. A run
+       with a 1 us step limit still stops on a clk edge, so the long transients keep
+       their 200 ns limit and the case stays pending (``step_collapse``, three attempts
+       recorded). The design notes give the trace.
+     - ``chain``'s third segment, a 5 mV tone after a 20 us pd pulse, at every corner
+       (row ``gain_5mv``, with the hold-node range printed beside it).
+   * - R38
+     - With iref 10 % low no operating point was found at ss_cold ("timestep too
+       small" at ``xcore.xbias.vgf``), and at tt none was found once a pulse source at
+       0 V at time zero was put in series with the supply.
+     - moderate
+     - As R35. The ripple source steps 20 ns after each clk edge.
+     - ``start`` at every corner with iref 0.9 and 1.1 uA and the ripple.
+   * - R39
+     - In the drawn ``bias`` the filter tails' cascode nodes are wired unequally:
+       ``xla`` lies beside the range-switched node ``fsw`` in every column, 32.5 fF
+       against 2.1 fF for ``xlb``, so each change of range kicks filter A harder than
+       filter B.
+     - serious
+     - Mirror-image neighbours for each matched pair, with a supply wire between each
+       of them and ``fsw``.
+     - Not done yet. The per-net capacitance of each matched pair from the extraction
+       and the differential step at the range switch in ``make chain-low-range`` come
+       with the repair of the drawn cells.
+   * - R40
+     - The README called the filter's whole 4:1 input split common-centroid, while
+       only the signal pair is. The dump sets of each side centre 2.7 um apart in x.
+     - moderate
+     - Draw the split as one common-centroid group, or describe it as it is.
+     - Not done yet. Comes with the repair of the drawn cells.
+   * - R41
+     - Magic extracts each rhigh segment's body as a node of its own, so 22 nets of the
+       vmid divider hold 217 fF to vss while tied to nothing, and the merged netlist
+       keeps them that way.
+     - moderate
+     - In the merge, move half of each body net's capacitance to each end of its
+       segment and drop the floating nets.
+     - Not done yet. A merge test with a resistor body net comes with the repair of
+       the drawn cells.
+   * - R42
+     - The merge adds a unit's drain and source areas by terminal position, so a unit
+       extracted with drain and source swapped puts its areas on the wrong net, and in
+       ``lpf`` ``rst`` runs beside vmid alone (4.7 fF against 0.1 fF to ``rstb``).
+     - minor
+     - Sum the areas by net in the merge, and run ``rst`` and ``rstb`` as a pair on
+       both sides of vmid.
+     - Not done yet. A merge test with a flipped unit and the extracted coupling of
+       ``rst`` and ``rstb`` to vmid come with the repair of the drawn cells.
+   * - R43
+     - The tone-delay window was stated for the whole tone, but each edge is sampled
+       on its own. With the tone falling 100 ns early alone the gain read 0.925 of the
+       in-phase gain.
+     - minor
+     - The phase bench moves each edge alone (``make phase-edges``), and the datasheet
+       gives each edge's window.
+     - ``make phase-edges`` at tt (commit a1dfb96): rising edge 105.9 ns early to
+       1037 ns late, falling edge 107.0 ns early to 967 ns late. With the falling edge
+       100 ns early the gain read 37.36 against 40.39.
