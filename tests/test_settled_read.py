@@ -135,12 +135,16 @@ def test_spice_numbers(text, number):
     assert settled_read.spice_number(text) == pytest.approx(number)
 
 
+def signoff_environment(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "n.spice"))
+
+
 def test_main_fails_without_its_record(tmp_path, monkeypatch, capsys):
     deck = tmp_path / "quiet.sp"
     deck.write_text("quiet\nr1 a 0 1k\n.end\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    signoff_environment(tmp_path, monkeypatch)
     monkeypatch.setattr(settled_read.run_decks, "run", lambda *args, **kwargs: ["other = 1"])
     code = settled_read.main([str(deck), "input_mv", "--fit-from", "0.2m", "--window", "1.01m", "1.02m",
                               "--spread", "0.005", "--tau-range", "150u", "350u", "--settled", "0.05"])
@@ -208,9 +212,7 @@ def test_trusted_early_read_runs_the_deck_once(tmp_path, monkeypatch):
 def test_main_prints_the_difference_of_two_records(tmp_path, monkeypatch, capsys):
     deck = tmp_path / "clk_start.sp"
     deck.write_text("clk_start\n.control\ntran 10n 0.4m 0 200n\ntran 10n 0.4m 0 200n\n.endc\n.end\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    signoff_environment(tmp_path, monkeypatch)
 
     def run(*args, **kwargs):
         for name, level in (("high_mv", 0.03), ("low_mv", 0.01)):
