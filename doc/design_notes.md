@@ -64,6 +64,31 @@ at ss_cold. Four thick-oxide clamps give the operating point a path when a node 
 far away, and a thick-oxide switch ties `pbias` to vdd in power-down. The stack and
 clamp add about 6 fF across Cf, so Cin is 45 units for a gain of 41.5 at 100 kHz.
 
+**The pseudo-resistor pair rectifies a 5 mV swing (open).** With a 5 mV tone the pair
+rectified the full swing, and at ss_cold the output's mean drifted after the wake until
+the hold nodes were 146 mV from vmid at 1.5 ms, heading for about 180 mV against the
+plan's 150 mV (chain_5mv at commit 6e32451, schematic). Gating each of the pair's eight
+devices from its own node through an NMOS source follower made it worse (153.9 mV),
+because body effect moves the followers' gates by less than their nodes. Taking the
+inverting-input stack's gate from a third replica on the output, held by a 29 um MIM
+and a 0.5 nA sink, kept the hold nodes within 112 mV of vmid at ss_cold and 124 mV at
+ff_hot (commit 346b05c), because the stack loses drive when the output's mean rises.
+It was not taken into the design. For small signals that stack runs at four times its
+old conductance, which raises the high-pass corner from 399 to 794 Hz at ff_hot against
+the plan's 300 Hz, and the 2 mV gain at tt fell from 40.40 to 39.69. With a 64-unit
+replica the gain at 5 mV fell to 36.2, probably from the replica's gate load on the
+output. The attempts and their figures are on the pending list (`hold_range_5mv`).
+
+**At 5 mV the re-centring path is starved by the input's offset, not only by its
+saturation (open).** At ss_cold the wake releases both preamplifier inputs about 34 mV
+below vmid (`vmid_precharge`), and the path's inverting-input device, gated from the
+vmid replica, then has 34 mV less gate drive. A path of four 2.7/1.5 devices a side,
+each gated by an NMOS source follower from its own source node, ends 17.5 mV from inn
+0.2 ms after the release instead of 65.9 mV, but the output is still 51.5 mV below vmid
+because it follows inp (wake_5mv, commit 6e32451 with the netlist edited, schematic).
+It is not kept, since only a centred inp would meet the plan (pending as
+`recentre_linear`).
+
 ## Filter
 
 **Input-stage division read 21 % instead of 25 %.** The feeding input unit's drain sat
