@@ -190,25 +190,25 @@ C {lab_pin.sym} -1080 200 0 1 {name=p108 lab=vdd}
 T {pbias to vdd in power-down} -1040 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -500 0 0 {name=MRN1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -530 0 1 {name=p109 lab=mrn1}
-C {lab_pin.sym} 1580 -500 0 0 {name=p110 lab=gmid}
+C {lab_pin.sym} 1580 -500 0 0 {name=p110 lab=gfm}
 C {lab_pin.sym} 1620 -470 0 1 {name=p111 lab=inn}
 C {lab_pin.sym} 1620 -500 0 1 {name=p112 lab=inn}
-T {4 in series, well at inn: 9 pA full scale at tt} 1660 -510 0 0 0.2 0.2 {}
+T {4 in series, well at inn, gate on the mean-following gfm} 1660 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -370 0 0 {name=MRN2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -400 0 1 {name=p113 lab=mrn2}
-C {lab_pin.sym} 1580 -370 0 0 {name=p114 lab=gmid}
+C {lab_pin.sym} 1580 -370 0 0 {name=p114 lab=gfm}
 C {lab_pin.sym} 1620 -340 0 1 {name=p115 lab=mrn1}
 C {lab_pin.sym} 1620 -370 0 1 {name=p116 lab=inn}
 T {stack} 1660 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=MRN3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 1 {name=p117 lab=mrn3}
-C {lab_pin.sym} 1580 -240 0 0 {name=p118 lab=gmid}
+C {lab_pin.sym} 1580 -240 0 0 {name=p118 lab=gfm}
 C {lab_pin.sym} 1620 -210 0 1 {name=p119 lab=mrn2}
 C {lab_pin.sym} 1620 -240 0 1 {name=p120 lab=inn}
 T {stack} 1660 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -110 0 0 {name=MRN4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -140 0 1 {name=p121 lab=prf}
-C {lab_pin.sym} 1580 -110 0 0 {name=p122 lab=gmid}
+C {lab_pin.sym} 1580 -110 0 0 {name=p122 lab=gfm}
 C {lab_pin.sym} 1620 -80 0 1 {name=p123 lab=mrn3}
 C {lab_pin.sym} 1620 -110 0 1 {name=p124 lab=inn}
 T {stack} 1660 -120 0 0 0.2 0.2 {}
@@ -436,3 +436,35 @@ C {lab_pin.sym} -1120 750 0 0 {name=p321 lab=gfb}
 C {lab_pin.sym} -1080 780 0 1 {name=p322 lab=rc2}
 C {lab_pin.sym} -1080 750 0 1 {name=p323 lab=fb}
 T {mirror image of MRC1: odd, so no rectified offset} -1040 740 0 0 0.2 0.2 {}
+T {mean-following bias of the inverting-input stack} -1700 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 350 0 0 {name=MB13 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1680 320 0 1 {name=p324 lab=gfm}
+C {lab_pin.sym} -1720 350 0 0 {name=p325 lab=nrep}
+C {lab_pin.sym} -1680 380 0 1 {name=p326 lab=mb13a}
+C {lab_pin.sym} -1680 350 0 1 {name=p327 lab=vss}
+T {4 units in series: 0.5 nA, a quarter of MB11} -1660 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 480 0 0 {name=MB14 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1680 450 0 1 {name=p328 lab=mb13a}
+C {lab_pin.sym} -1720 480 0 0 {name=p329 lab=nrep}
+C {lab_pin.sym} -1680 510 0 1 {name=p330 lab=mb13b}
+C {lab_pin.sym} -1680 480 0 1 {name=p331 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 610 0 0 {name=MB15 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1680 580 0 1 {name=p332 lab=mb13b}
+C {lab_pin.sym} -1720 610 0 0 {name=p333 lab=nrep}
+C {lab_pin.sym} -1680 640 0 1 {name=p334 lab=mb13c}
+C {lab_pin.sym} -1680 610 0 1 {name=p335 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 740 0 0 {name=MB16 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1680 710 0 1 {name=p336 lab=mb13c}
+C {lab_pin.sym} -1720 740 0 0 {name=p337 lab=nrep}
+C {lab_pin.sym} -1680 770 0 1 {name=p338 lab=vss}
+C {lab_pin.sym} -1680 740 0 1 {name=p339 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2000 550 0 0 {name=MQ3 l=10u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1980 520 0 1 {name=p340 lab=fb}
+C {lab_pin.sym} -2020 550 0 0 {name=p341 lab=gfm}
+C {lab_pin.sym} -1980 580 0 1 {name=p342 lab=gfm}
+C {lab_pin.sym} -1980 550 0 1 {name=p343 lab=fb}
+T {4 units at a quarter of the current: 47 mV above MQ1, so the stack runs at 4 times its old conductance, and little gate load on fb} -1960 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2000 800 0 0 {name=CM model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -2000 770 0 1 {name=p344 lab=gfm}
+C {lab_pin.sym} -2000 830 0 1 {name=p345 lab=vss}
+T {1.3 pF: gfm sags 2 mV in a half-period, so it holds the top of the output} -1960 790 0 0 0.2 0.2 {}
