@@ -64,6 +64,28 @@ at ss_cold. Four thick-oxide clamps give the operating point a path when a node 
 far away, and a thick-oxide switch ties `pbias` to vdd in power-down. The stack and
 clamp add about 6 fF across Cf, so Cin is 45 units for a gain of 41.5 at 100 kHz.
 
+**Revision 3: the inverting-input stack follows the output's level.** With a 5 mV tone
+the pair rectified the full swing, and at ss_cold the output's mean drifted after the
+wake until the hold nodes were 146 mV from vmid at 1.5 ms, heading for about 180 mV
+(chain_5mv at commit 6e32451, schematic). The inverting-input stack's gate (gfm) now
+comes from a third replica, MQ3, on the output, with a 29 um MIM (CM) from gfm to vss.
+MQ3 charges CM quickly when the output rises, and CM discharges only through the 0.5 nA
+sink, so gfm stays about one VSG below the top of the output's square. When the mean
+rises, the inverting-input stack loses drive and the pair pulls the output back. The
+hold nodes then stay within 112 mV of vmid at ss_cold (chain_5mv at commit 346b05c,
+schematic). MQ3 is only 4 units because its gate loads the output. With 64 units the
+gain at 5 mV fell from 40.9 to 36.2, probably for that reason. For small signals the
+stack runs at four times its old conductance, which raises the small-signal high-pass
+corner from 399 to 794 Hz at ff_hot (stability at commit 346b05c, pending as
+`preamp_hp_corner`).
+
+**Source followers did not make the pair symmetric.** Gating each of the pair's eight
+devices from its own node through an NMOS source follower kept every gate a fixed step
+below its node, but the hold nodes reached 153.9 mV instead of 146.1 mV at ss_cold
+(chain_5mv, commit 6e32451 with the netlist edited, schematic). The followers' gates
+move by less than their nodes because of body effect, so the output-side half still
+changes with the swing.
+
 ## Filter
 
 **Input-stage division read 21 % instead of 25 %.** The feeding input unit's drain sat
@@ -313,6 +335,15 @@ saturates, because its current goes as the tanh of the swing over 2 UT, and at s
 the mean is -31 mV when re-centring ends. The main pseudo-resistor pair then rectifies
 the full swing, and the mean drifts towards +71 mV with a time constant of 1.2 ms, so
 the hold nodes head for about 180 mV from vmid (pending as `hold_range_5mv`).
+
+**At 5 mV the re-centring path is starved by the input's offset, not only by its
+saturation.** At ss_cold the wake releases both preamplifier inputs about 34 mV below
+vmid (`vmid_precharge`), and the path's inverting-input device, gated from the vmid
+replica, then has 34 mV less gate drive. A path of four 2.7/1.5 devices a side, each
+gated by an NMOS source follower from its own source node, ends 17.5 mV from inn 0.2 ms
+after the release instead of 65.9 mV, but the output is still 51.5 mV below vmid because
+it follows inp (wake_5mv, commit 6e32451 with the netlist edited, schematic). It is not
+kept, since only a centred inp would meet the plan (pending as `recentre_linear`).
 
 **Switching the re-centring off moves the output by about 6 mV.** Cutting the sink
 current of a replica-gated stack moved the output by 5 to 6 mV within 1 us, whatever
