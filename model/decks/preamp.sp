@@ -21,6 +21,12 @@ rhrstb hrstb_src hrstb 1k
 
 .csparam tone_step={step_pp}
 
+* The DC solution at ss_cold is marginal at reltol 1e-4, where a perturbation as small as
+* 0.5 fF on a mixer node left it to the transient fallback, which cannot charge the
+* pseudo-resistor nodes. It converges at 3e-4, and the small-signal figures do not need
+* the tighter solution.
+.option reltol=3e-4
+
 .control
 save v(p) v(in) v(tone_src)
 
