@@ -72,7 +72,7 @@ def values(figures):
     return found
 
 
-def run(text, name, home, folder, header, netlist, minutes=40):
+def run(text, name, home, folder, header, netlist, minutes=40, rerun_strict=False):
     """Run one deck of lockin in the folder; return its figures as run_decks gives them."""
     decks = Path(folder) / "decks"
     decks.mkdir(parents=True, exist_ok=True)
@@ -85,8 +85,38 @@ def run(text, name, home, folder, header, netlist, minutes=40):
 
     # Time the run by the CPU time of finished children
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = run_decks.run(deck, folder, header, netlist, minutes)
+    figures = run_decks.run(deck, folder, header, netlist, minutes, rerun_strict)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"cosim_deck: {name}: {cpu:.1f} s of CPU time", file=sys.stderr, flush=True)
     return figures
+
+
+def main(argv=None):
+    # One lockin deck as a command bench, rerun at the configured tolerance if its step collapses
+    argv = sys.argv[1:] if argv is None else argv
+    rerun_strict = bool(argv) and argv[0] == "--rerun-strict"
+    decks = argv[1:] if rerun_strict else argv
+    if len(decks) != 1:
+        print("usage: cosim_deck.py [--rerun-strict] DECK", file=sys.stderr)
+        return 2
+    try:
+        folder, header, netlist = run_decks.environment()
+    except KeyError as missing:
+        print(f"cosim_deck: {missing} is not set", file=sys.stderr)
+        return 2
+    deck = Path(decks[0])
+    try:
+        if not deck.is_file():
+            raise DeckError(f"{deck}: missing")
+        figures = run(deck.read_text(), deck.stem, deck.parent, folder, header, netlist, rerun_strict=rerun_strict)
+    except run_decks.DeckError as problem:
+        print(f"cosim_deck: {problem}", file=sys.stderr)
+        return 1
+    for line in figures:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -64,3 +64,52 @@ def test_values_read_the_figures():
 def test_deck_without_title_fails(tmp_path):
     with pytest.raises(cosim_deck.DeckError, match="title"):
         cosim_deck.run(".include x.spice\n", "bad", tmp_path, tmp_path, "/h.spice", "/n.spice")
+
+
+def signoff_environment(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "n.spice"))
+
+
+def test_command_fails_on_a_missing_deck(tmp_path, monkeypatch, capsys):
+    signoff_environment(tmp_path, monkeypatch)
+    assert cosim_deck.main(["--rerun-strict", str(tmp_path / "absent.sp")]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_command_without_its_environment_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    (tmp_path / "chain.sp").write_text("chain\n.end\n")
+    assert cosim_deck.main([str(tmp_path / "chain.sp")]) == 2
+
+
+def test_command_passes_the_rerun_and_prints_the_figures(tmp_path, monkeypatch, capsys):
+    signoff_environment(tmp_path, monkeypatch)
+    deck = tmp_path / "chain.sp"
+    deck.write_text("chain\nv1 a 0 1\n.end\n")
+    calls = []
+
+    def run(deck, folder, header, netlist, minutes, rerun_strict):
+        calls.append(rerun_strict)
+        return ["gain = 40.4", "gain_antiphase = -40.4"]
+
+    monkeypatch.setattr(cosim_deck.run_decks, "run", run)
+    assert cosim_deck.main(["--rerun-strict", str(deck)]) == 0
+    assert calls == [True]
+    assert capsys.readouterr().out.splitlines() == ["gain = 40.4", "gain_antiphase = -40.4"]
+
+
+def test_command_fails_when_the_run_fails(tmp_path, monkeypatch, capsys):
+    signoff_environment(tmp_path, monkeypatch)
+    deck = tmp_path / "chain.sp"
+    deck.write_text("chain\nv1 a 0 1\n.end\n")
+
+    def run(*args):
+        raise cosim_deck.run_decks.DeckError("chain: ngspice exit 1; Timestep too small")
+
+    monkeypatch.setattr(cosim_deck.run_decks, "run", run)
+    assert cosim_deck.main([str(deck)]) == 1
+    captured = capsys.readouterr()
+    assert "Timestep too small" in captured.err and "gain" not in captured.out

@@ -517,6 +517,26 @@ to 100 did not help, and the failure moves with any change to the circuit or the
 The long transients therefore keep their 200 ns step limit, and the case stays on the
 pending list (`step_collapse`).
 
+**The model's preamplifier deck lost its DC solution at ss_cold.** Once the mixer's stack
+nodes carried their wire loads, or once the bias bank had its power-down ties, either
+change alone, the DC solution of the model's preamplifier deck at ss_cold failed at
+reltol 1e-4 and ngspice's transient fallback left the preamplifier's inputs near 0 V,
+because only the pseudo-resistors can charge them (gain 0.008, row `model_gain`
+without a figure in the clean-clone CI run). Nodesets from the held state of the
+`stability` bench, more Newton iterations and more gmin and source steps did not help.
+At reltol 1e-3 and 3e-4 the DC solution converges and gives the same figures, and the
+deck now solves at 3e-4 (`signoff sim signoff/lockin.toml model --corner
+tt,ss_cold,ff_hot`, gain error 0.31 to 0.37 %).
+
+**`chain` and `wake` run again when their time step collapses.** The clean-clone CI run
+with the stack loads and the bias bank's ties lost the time step of `chain` at ss_cold
+at 4.37 ms, inside the 5 mV segment, and its operating point at ff_hot, while the same
+deck had run through at both corners before either change. Both benches now run
+through `scripts/cosim_deck.py --rerun-strict`, which runs a deck once more at the
+configured reltol of 1e-4 when its time step or its transient operating point
+collapses, as the offset and model runs already did. Only the second run's figures
+count, and its first log is kept beside it.
+
 **The controller's logic saw some clock edges late in d_cosim.** With nothing but a
 resistor on the clk node, ngspice stepped over 15 of 270 clock edges in 20 ns steps in
 the controller's own deck, and `rcen` fell 21 ns late. Each input of the logic now
