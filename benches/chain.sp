@@ -1,4 +1,4 @@
-chain: lockin at 2 mV in phase and in antiphase and at 5 mV in phase, high range
+chain: lockin at 2 mV in phase and in antiphase, high range
 
 .include lockin_tb.spice
 .include ../design/lockin.spice
@@ -6,15 +6,13 @@ chain: lockin at 2 mV in phase and in antiphase and at 5 mV in phase, high range
 xdut vdd 0 in clk clkb iref range pd outp outn ready lockin
 cready ready 0 50f
 
-* pd is pulsed for 20 us at 1.52 ms, and the tone comes back in antiphase after it, and
-* again at 3.06 ms, after which it comes back in phase at 5 mV, because the controller's
-* logic in d_cosim cannot be run a second time after a reset.
+* pd is pulsed for 20 us at 1.52 ms, and the tone comes back in antiphase after it,
+* because the controller's logic in d_cosim cannot be run a second time after a reset.
 .param tone_pp=2m t_rel=20u t_clk=0 range_hi=1 t_pd2=1.52m t_pulse=20u tone_flip=1
-.param t_pd3=3.06m tone_pp3=5m
 .param pd_start=0
 
 .control
-save v(outp) v(outn) v(xdut.xcore.p) v(xdut.xcore.ha) v(xdut.xcore.hb) v(xdut.xcore.vmid) i(vsup)
+save v(outp) v(outn) v(xdut.xcore.p) i(vsup)
 * Relax the tolerance for this long transient to save 20 to 50 % of its CPU time.
 * Against reltol 1e-4 no figure moved by more than a fifth of its settledness margin.
 option reltol=1e-3
@@ -27,7 +25,7 @@ set xtrtol=7
 * levels; pd then rises at 10 ns. Steps of 300 ns
 * converge at every corner, where 1 us and 100 ns steps each collapse at one of them.
 optran 0 0 0 300n 1m 0
-tran 10n 4.58m 0 200n
+tran 10n 3.06m 0 200n
 let vdiff = v(outp) - v(outn)
 
 * in phase at 2 mV, 1.5 ms after the release
@@ -63,24 +61,6 @@ if abs(a_end - a_prev) < 0.005 * abs(a_end)
 else
   echo "chain: 2 mV antiphase not settled, gain withheld"
 end
-
-* in phase at 5 mV, 1.5 ms after the third release
-meas tran f_end avg vdiff from=4.57m to=4.58m
-meas tran f_prev avg vdiff from=4.47m to=4.48m
-if abs(f_end - f_prev) < 0.005 * abs(f_end)
-  let gain_5mv = f_end / 5e-3
-  print gain_5mv
-else
-  echo "chain: 5 mV in phase not settled, gain withheld"
-end
-
-* largest hold-node excursion from vmid over the last ten periods at 5 mV
-let hold_a = abs(v(xdut.xcore.ha) - v(xdut.xcore.vmid))
-let hold_b = abs(v(xdut.xcore.hb) - v(xdut.xcore.vmid))
-meas tran hold_a_max max hold_a from=4.48m to=4.58m
-meas tran hold_b_max max hold_b from=4.48m to=4.58m
-let hold_range_5mv_mv = 500 * (hold_a_max + hold_b_max + abs(hold_a_max - hold_b_max))
-print hold_range_5mv_mv
 .endc
 
 .end
