@@ -67,7 +67,7 @@ fail outright, minor where a budget or a target was wrong.
      - minor
      - High-pass corner at most 300 Hz at ff_hot.
      - ``stability`` prints ``preamp_hp_hz`` (small-signal) at every corner; ``chain``
-       runs 2 mV and, in its third segment, 5 mV.
+       runs 2 mV and ``chain_5mv`` runs 5 mV.
    * - R7
      - The NRZ loss is not 2 tau/T, so a model built on it reads 3 to 6 % low.
      - minor
@@ -87,7 +87,7 @@ fail outright, minor where a budget or a target was wrong.
      - Cascoded filter and buffer tails have no headroom at ss_cold.
      - minor
      - Single-device tails; cascodes only in the bias bank's own branches.
-     - ``chain`` at ss_cold prints the hold-node range of its 5 mV segment.
+     - ``chain_5mv`` at ss_cold prints the hold-node range at 5 mV.
    * - R10
      - A thick-oxide filter input needs its source below vss, and a large thin-oxide
        gate on a filter output leaks the whole leakage budget at ff_hot.
@@ -107,7 +107,7 @@ fail outright, minor where a budget or a target was wrong.
        node outside the filter's range.
      - minor
      - The tone is held at mid-level during the reset; ``chain`` adds a 5 mV run.
-     - ``chain`` prints ``gain_5mv`` (row ``gain_5mv``) and the hold-node range at
+     - ``chain_5mv`` prints ``gain_5mv`` (row ``gain_5mv``) and the hold-node range at
        every corner; the figures are in the README.
 
 A second reading of the plan against the specification added three cases. The first
@@ -183,7 +183,7 @@ controller. That reading added nine cases.
      - serious
      - The long transients run at reltol 1e-3, checked at every corner against the
        1e-4 figures, and the 5 mV run of ``chain`` moved to a bench of its own, which
-       later became the third segment of ``chain`` again. A
+       was briefly the third segment of ``chain`` and is a bench of its own again. A
        three-point exponential extrapolation of the offset runs was tried and
        dropped, because the output settles with two time constants (see the design
        notes). The extracted cells are simulated with their unit transistors merged
@@ -305,7 +305,7 @@ at ss_cold, ``wake`` at ff_hot). The findings follow the earlier numbering.
      - No fix yet. The gain at 1.5 ms holds (40.90 at 5 mV against 40.51 at 2 mV,
        ss_cold). The figures are corrected in the design notes and the case stands on
        the pending list (``hold_range_5mv``).
-     - ``chain`` at every corner with the hold-node range of its 5 mV segment.
+     - ``chain_5mv`` at every corner with the hold-node range at 5 mV.
    * - R25
      - ``supply_ua`` leaves out the controller's gates, which run in d_cosim: about
        0.06 uA while counting from the kit's typical Liberty data, 0.9 % of the figure.
@@ -443,8 +443,8 @@ second channel and on the drawn cells name the work that will cover them.
        with a 1 us step limit still stops on a clk edge, so the long transients keep
        their 200 ns limit and the case stays pending (``step_collapse``, three attempts
        recorded). The design notes give the trace.
-     - ``chain``'s third segment, a 5 mV tone after a 20 us pd pulse, at every corner
-       (row ``gain_5mv``, with the hold-node range printed beside it).
+     - ``chain_5mv``, a 5 mV tone 1.5 ms after the release, at every corner in CI (row
+       ``gain_5mv``, with the hold-node range printed beside it).
    * - R38
      - With iref 10 % low no operating point was found at ss_cold ("timestep too
        small" at ``xcore.xbias.vgf``), and at tt none was found once a pulse source at

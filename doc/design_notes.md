@@ -535,7 +535,14 @@ deck had run through at both corners before either change. Both benches now run
 through `scripts/cosim_deck.py --rerun-strict`, which runs a deck once more at the
 configured reltol of 1e-4 when its time step or its transient operating point
 collapses, as the offset and model runs already did. Only the second run's figures
-count, and its first log is kept beside it.
+count, and its first log is kept beside it. At ss_cold the 5 mV segment collapsed at
+4.0 ms in the rerun too, so the 5 mV tone is a bench of its own again (`chain_5mv`,
+rerun the same way), and a collapse there can no longer void the 2 mV rows. Split so,
+both ran through at ss_cold (`signoff sim signoff/lockin.toml chain chain_5mv --corner
+ss_cold`, commit 47b2b9e: 40.51, -40.51 and 40.90 at 5 mV). In the collapsed run the
+midpoints of the bias bank's two-device ties on xla and xlb, which have no DC path while
+pd is low, sat at 1.137 V, above the 1.08 V supply, beside the NAND stack node at
+-0.09 V (pending as `tie_midpoint`).
 
 **The controller's logic saw some clock edges late in d_cosim.** With nothing but a
 resistor on the clk node, ngspice stepped over 15 of 270 clock edges in 20 ns steps in
