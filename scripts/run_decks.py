@@ -49,6 +49,7 @@ HELD = re.compile(r"^\.ic\s+(v\([^()\s]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 RELAXED = re.compile(r"^\s*option\s+(reltol|trtol)\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
 OPTRAN = re.compile(r"^\s*optran\b", re.IGNORECASE | re.MULTILINE)
 STEP_COLLAPSE = re.compile(r"Timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+TIMESTEP = re.compile(r"Timestep too small", re.IGNORECASE)
 
 
 def wrapped(deck_text, header, netlist, home=None):
@@ -100,8 +101,13 @@ def strict(deck_text):
 
 
 def step_collapsed(bad):
-    """True when a log's first failure is the time step collapsing; what follows it is its echo."""
-    return bool(bad) and bool(STEP_COLLAPSE.search(bad[0]))
+    """True when the time step collapsed: a log whose first failure is the collapse (what
+    follows it is its echo), or any "timestep too small" line. The log holds ngspice's
+    standard output before its errors, so the failed measures that a collapse leaves
+    behind can come first."""
+    if not bad:
+        return False
+    return bool(STEP_COLLAPSE.search(bad[0])) or any(TIMESTEP.search(line) for line in bad)
 
 
 def simulate(deck_text, name, folder, minutes):

@@ -136,6 +136,14 @@ def test_step_collapse_is_told_from_other_failures():
     assert not run_decks.step_collapsed([])
 
 
+def test_collapse_after_the_failed_measures_it_left_is_found():
+    bad = ["meas tran d_end avg vdiff from=1.51m to=1.52m failed!",
+           "Error: Transient op failed, timestep too small",
+           "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"iref\""]
+    assert run_decks.step_collapsed(bad)
+    assert not run_decks.step_collapsed(["meas tran d_end avg vdiff from=1.51m to=1.52m failed!"])
+
+
 def test_strict_deck_drops_only_the_relaxed_tolerance():
     strict = run_decks.strict(RELAXED_DECK)
     assert "reltol" not in strict
