@@ -544,6 +544,21 @@ midpoints of the bias bank's two-device ties on xla and xlb, which have no DC pa
 pd is low, sat at 1.137 V, above the 1.08 V supply, beside the NAND stack node at
 -0.09 V (pending as `tie_midpoint`).
 
+**`chain` lost its operating point at ff_hot.** With the stack loads and the bias bank's
+ties, the 1 ms operating-point transient of `chain` and `chain_5mv`, solved with pd low
+in 300 ns steps, failed at ff_hot in two clean-clone CI runs, and the rerun did not
+start because the failed measures stood ahead of the collapse in the log. Solved with
+pd high in 1 us steps, as the offset runs do, it failed at tt and ss_cold instead. Both
+benches now start as the start bench does: pd high from time zero, ngspice's own search
+for the operating point with its transient fallback written out (`optran 1 1 1 100n
+10u 0`), and 200 us of power-down before the release, so that vmid charges the reset
+nodes. A release after 15 us from that start left the preamplifier 170 mV below vmid at
+ss_cold (gain 39.75). With 200 us every run went through at tt, ss_cold and ff_hot
+without a rerun, and each took 8 to 14 % less CPU time than with the 1 ms transient
+(`signoff sim signoff/lockin.toml chain chain_5mv --corner tt,ss_cold,ff_hot`, commit
+7362db4). `scripts/run_decks.py` now also reruns a deck whose log names a collapsed
+step anywhere after its failed measures.
+
 **The controller's logic saw some clock edges late in d_cosim.** With nothing but a
 resistor on the clk node, ngspice stepped over 15 of 270 clock edges in 20 ns steps in
 the controller's own deck, and `rcen` fell 21 ns late. Each input of the logic now
