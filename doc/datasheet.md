@@ -89,7 +89,8 @@ drives each unknown output at its reset level, which holds the chain in power-do
 time zero.
 
 The `start` bench does exactly this, with `pd` released at 205 us and no tone, and reads
-the chain 0.2 ms after the release. The table gives its figures at each corner, with a
+the chain 0.2 ms after the release. The `chain` and `chain_5mv` benches start the same
+way, with the tone at its mid-level until the release. The table gives its figures at each corner, with a
 DC supply and nominal reference, and with the reference 10 % low or high while a 10 mV
 supply ripple in phase with `clk` (stepping 20 ns after each edge) runs in series with
 the supply.
