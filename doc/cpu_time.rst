@@ -2,18 +2,22 @@ CPU time
 ========
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit
-``eafabdf`` on an 8-core machine, with an empty HOME. The whole run took 20.7 minutes
-of wall time and 137.2 minutes of CPU time (user time of ``.ci/run`` and everything it
-started). Every ngspice run is one thread, and signoff starts no more runs at a time
-than there are cores. The time of a plain deck's run is the span from its deck to its
-log in its run folder under ``build/signoff/lockin/spec``, and that of a command
-bench's run the span of its command log. The filter, the bias bank and the buffers
-are simulated from their extracted layouts, and in ``chain`` and ``wake`` the settle
-controller's gates run in d_cosim with its ten output buffers as transistors.
-``signoff run signoff/core.toml`` (DRC, LVS, extraction, ``lpf_ac`` on the drawn cells
-and the layout fault) and the controller's flow in ``make ctrl`` ran before it. An
-earlier clean-clone run of commit ``48ed8f5``, with the same figures, took 24.2 minutes
-and 161.7 CPU-minutes while other simulations shared the machine.
+``7362db4`` on an 8-core machine, with an empty HOME and a read-only copy of the shared
+folder beside it. The whole run took 14.6 minutes of wall time and 93.9 minutes of user
+CPU time (1.4 minutes of system time) for ``.ci/run`` and everything it started, as
+``/usr/bin/time -v`` reports it. A schematic run of the short benches (about 2
+CPU-minutes) shared the machine for its first minutes. Every ngspice run is one thread,
+and signoff starts no more runs at a time than there are cores. The time of a run is
+the span from its command or deck to its log in its run folder under
+``build/signoff/lockin/spec``. A run is single-threaded, so the span is its CPU time
+plus whatever waiting the busy machine added.
+
+One offset run of ``lockin_core`` at tt, the figure by which machines of this kind are
+compared, took 42 s of CPU on this machine for the bench of commit ``675f813`` (the
+median of eight runs side by side, 40.8 to 44.9 s), against 76 s on the machine that
+took 137 CPU-minutes for that commit. The budget before the preamplifier and the mixer
+are drawn, 100 CPU-minutes on that machine, is therefore about 55 CPU-minutes here, and
+this run took 93.9. The budget is not met (see the pending list, ``ci_cpu_budget``).
 
 .. list-table::
    :header-rows: 1
@@ -21,63 +25,76 @@ and 161.7 CPU-minutes while other simulations shared the machine.
    * - Bench
      - Circuit
      - Simulated time
-     - Time a run
+     - Time a run (min, median, max)
      - Runs in CI
      - CI total
    * - ``offset``
      - ``lockin_core``, no tone, control lines from sources
      - 0.4 ms, and 1.02 ms after a withheld early read
-     - 13 to 82 s, median 21 s (12 runs went on to 1.02 ms), see below
+     - 19.0 s, 28.5 s, 113.4 s
      - 60 (30 samples at 27 C and at 70 C)
-     - 29.6 min, see below
+     - 38.5 min
    * - ``chain``
-     - ``lockin``, 2 mV in phase, a 20 us pd pulse, then in antiphase
-     - 3.06 ms
-     - 6.4 to 7.0 min
+     - ``lockin``, 2 mV in phase, a 20 us pd pulse, then in antiphase, from 200 us of
+       power-down
+     - 3.25 ms
+     - 312, 323, 326 s
      - 3 (one a corner)
-     - 19.8 min
+     - 16.0 min
    * - ``wake``
      - ``lockin`` from a supply ramp
      - 1.71 ms
-     - 4.1 to 4.3 min
+     - 210, 228, 238 s
      - 3
-     - 12.5 min
+     - 11.3 min
+   * - ``chain_5mv``
+     - ``lockin`` at 5 mV from 200 us of power-down
+     - 1.71 ms
+     - 172, 177, 207 s
+     - 3
+     - 9.3 min
    * - ``model``
      - block decks, the Python model, then ``lockin_core`` to 0.9 ms
      - 0.9 ms and block runs
-     - 84 to 94 s, see below
+     - 102, 107, 163 s (one reran a block deck after a collapse)
      - 3
-     - 4.4 min
-   * - ``clk_start``
-     - ``lockin_core``, two starts
-     - 2 x 0.4 ms
-     - 49 s, see below
-     - 1
-     - 0.8 min
-   * - ``logic_flow``
-     - the kit's OpenROAD flow on ``settle_ctrl``, then one timing session a corner
-     - none
-     - 1.5 min (92.4 s of CPU as the script reports)
-     - 1
-     - 1.5 min
+     - 6.2 min
+   * - ``start``
+     - ``lockin`` from pd held high from time zero, released at 205 us
+     - 0.405 ms
+     - 28.8, 38.5, 48.0 s
+     - 9 (three cases a corner)
+     - 5.7 min
    * - ``lpf_ac``
      - one filter, .ac and .dc
      - none
-     - 2 to 3 s
+     - 1.6, 2.7, 3.7 s
      - 33
-     - 1.2 min
+     - 1.5 min
+   * - ``logic_flow``
+     - the kit's OpenROAD flow on ``settle_ctrl``, then one timing session a corner
+     - none
+     - 83 s
+     - 1
+     - 1.4 min
+   * - ``clk_start``
+     - ``lockin_core``, two starts to 0.4 ms
+     - 2 x 0.4 ms
+     - 67 s
+     - 1
+     - 1.1 min
    * - ``noise``
      - a 5 ms held-state transient, then .noise and .ac decks
      - 5 ms (held state)
-     - 6 to 9 s
+     - 7.8, 8.4, 9.1 s
      - 3
      - 0.4 min
    * - ``stability``
      - a 5 ms held-state transient and three .ac decks
      - 5 ms (held state)
-     - 5 to 6 s
+     - 6.5, 8.2, 8.4 s
      - 3
-     - 0.3 min
+     - 0.4 min
    * - ``logic_tb``
      - the controller's RTL in Icarus with its self-checking testbench
      - 2.9 ms of logic
@@ -85,40 +102,21 @@ and 161.7 CPU-minutes while other simulations shared the machine.
      - 1
      - under 0.1 min
 
-The ``offset``, ``model`` and ``clk_start`` rows are not from that CI run. They are
-the spans of each command log of ``signoff sim signoff/lockin.toml offset --corner tt
--j 2`` and ``signoff sim signoff/lockin.toml clk_start --corner tt`` on commit
-``55c0bf1`` and of ``signoff sim signoff/lockin.toml model -j 2`` on commit ``2ace9c0``,
-with other simulations sharing the machine (a load of about 6 on its 8 cores). In that
-CI run the offset samples were two thirds of the CPU time.
+The spans add up to 91.7 minutes. ``signoff run signoff/core.toml`` (DRC, LVS,
+extraction, ``lpf_ac`` on the drawn cells and the layout fault), the controller's flow
+in ``make ctrl``, pytest and the faults group of ``lockin.toml`` (``stability`` twice
+and ``logic_tb`` once, 20 s) make up most of the rest. Eleven of the 60 offset runs
+went on to 1.02 ms after a withheld early read, and cost 60 to 113 s each.
 
-The same commands on commit ``675f813`` (with a ``wrdata`` line added to the offset
-deck), whose runs went to 1.02 ms, took 36 to 113 s an offset run, median 46.5 s and
-51.6 minutes in all (7 runs at 27 C rerun at reltol 1e-4 after a step collapse), and
-115 s for ``clk_start``. Run side by side in ngspice on one mismatch sample (tt, 27 C,
-sample 1), the offset deck of ``55c0bf1`` took 19.9 s of user time and that of
-``675f813`` took 51.9 s. An offset run that goes on to 1.02 ms costs both of its runs.
-In the model bench the ``lockin_core`` deck took 65 to 71 s to 0.9 ms, and the deck of
-``675f813``, run to 1.52 ms in ngspice with the same header and netlist and one other
-run beside it, took 94 to 114 s of user time.
-
-The faults group reran ``stability`` twice and ``logic_tb`` once in 21 s. The long
-transients run at reltol 1e-3 (``wake`` at 5e-4), the offset runs also at a
-truncation-error factor of 20, and an offset run whose time step collapses is run again
-at 1e-4 (see the design notes). A transient of ``lockin`` takes about 1.5 times as
-long with every core busy as with three runs on the machine, so plan with the CI
-figures above. The whole run leaves
-62.8 CPU-minutes of the 200-minute budget, so a 2-core machine would need about 70
-minutes. ``make cpu-time`` repeats the whole-chain benches at tt one after another.
-
-``chain`` has since gained a third segment, a 20 us pd pulse at 3.06 ms and a 5 mV tone
-in phase for 1.5 ms, which takes it to 4.58 ms. With other runs on the machine,
-``signoff sim`` of ``chain`` then took 358 s of user time at ff_hot and 405 s at ss_cold,
-so expect about half as much again as the CI figures above.
-
-Without the controller (clean-clone CI of commit ``3179c30``) a ``chain`` run of two
-1.52 ms transients took 6.3 to 6.5 minutes and a ``wake`` run 3.7 to 4.0 minutes, with
-every core busy.
+The earlier clean-clone runs of this work show how much a loaded machine moves these
+figures: one run took 73.0 CPU-minutes while ``chain`` at ff_hot and ss_cold failed
+early, and another 80.4 while ``chain`` and ``chain_5mv`` at ff_hot failed at their
+operating point. With three runs beside it instead of seven, a ``chain`` run took
+253 to 294 s and a ``chain_5mv`` run 132 to 155 s (``signoff sim`` at the same commit).
+A 2-core machine as fast as this one would need about 50 minutes of wall time for this
+run. On a 2-core machine as slow as the slower machine of this kind (112 s for the
+offset run against 42 s here) it would take about 250 CPU-minutes, or about 125 minutes,
+past the 120 minutes in which a CI run must finish.
 
 Runs outside CI
 ---------------
