@@ -33,8 +33,9 @@ fail outright, minor where a budget or a target was wrong.
      - A chain started from a bare operating point leaves hold node A without a DC
        path, and filter A is still slewing at 1 ms, which reads as offset and low gain.
      - serious
-     - Every whole-chain run but ``wake`` starts with pd high for 20 us and the tone at
-       its mid-level. A gain or offset is printed only when the output has stopped
+     - Every whole-chain run but ``wake`` starts with pd high (200 us in ``chain``,
+       ``chain_5mv`` and ``start``, 20 us after a held operating point in the
+       ``lockin_core`` runs) and the tone at its mid-level. A gain or offset is printed only when the output has stopped
        moving over the last 100 us, or, in ``offset`` and ``clk_start``, when a fit of
        the settling up to 0.4 ms passes its checks (see the design notes).
      - The settledness gate in ``chain``, ``offset`` and ``wake``; ``clk_start`` (row
