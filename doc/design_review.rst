@@ -34,7 +34,7 @@ fail outright, minor where a budget or a target was wrong.
        path, and filter A is still slewing at 1 ms, which reads as offset and low gain.
      - serious
      - Every whole-chain run but ``wake`` starts with pd high (200 us in ``chain``,
-       ``chain_5mv`` and ``start``, 20 us after a held operating point in the
+       ``chain_5mv`` and ``start``, 15 us after a 1 ms operating-point transient in the
        ``lockin_core`` runs) and the tone at its mid-level. A gain or offset is printed only when the output has stopped
        moving over the last 100 us, or, in ``offset`` and ``clk_start``, when a fit of
        the settling up to 0.4 ms passes its checks (see the design notes).
