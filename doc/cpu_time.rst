@@ -2,11 +2,12 @@ CPU time
 ========
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit
-``7362db4`` on an 8-core machine, with an empty HOME and a read-only copy of the shared
-folder beside it. The whole run took 14.6 minutes of wall time and 93.9 minutes of user
-CPU time (1.4 minutes of system time) for ``.ci/run`` and everything it started, as
-``/usr/bin/time -v`` reports it. A schematic run of the short benches (about 2
-CPU-minutes) shared the machine for its first minutes. Every ngspice run is one thread,
+``09df1b6`` (the circuits and benches of ``7362db4``) on an 8-core machine, with an
+empty HOME and a read-only copy of the shared folder beside it. The whole run took 12.7
+minutes of wall time and 79.3 minutes of user CPU time (1.3 minutes of system time) for
+``.ci/run`` and everything it started, as ``/usr/bin/time -v`` reports it. The same
+run on ``7362db4``, while a schematic run of the short benches shared the machine for
+its first minutes, took 14.6 minutes and 93.9 CPU-minutes, with the same figures. Every ngspice run is one thread,
 and signoff starts no more runs at a time than there are cores. The time of a run is
 the span from its command or deck to its log in its run folder under
 ``build/signoff/lockin/spec``. A run is single-threaded, so the span is its CPU time
@@ -17,7 +18,7 @@ compared, took 42 s of CPU on this machine for the bench of commit ``675f813`` (
 median of eight runs side by side, 40.8 to 44.9 s), against 76 s on the machine that
 took 137 CPU-minutes for that commit. The budget before the preamplifier and the mixer
 are drawn, 100 CPU-minutes on that machine, is therefore about 55 CPU-minutes here, and
-this run took 93.9. The budget is not met (see the pending list, ``ci_cpu_budget``).
+this run took 79.3. The budget is not met (see the pending list, ``ci_cpu_budget``).
 
 .. list-table::
    :header-rows: 1
@@ -31,70 +32,70 @@ this run took 93.9. The budget is not met (see the pending list, ``ci_cpu_budget
    * - ``offset``
      - ``lockin_core``, no tone, control lines from sources
      - 0.4 ms, and 1.02 ms after a withheld early read
-     - 19.0 s, 28.5 s, 113.4 s
+     - 18.5 s, 25.7 s, 97.0 s
      - 60 (30 samples at 27 C and at 70 C)
-     - 38.5 min
+     - 34.1 min
    * - ``chain``
      - ``lockin``, 2 mV in phase, a 20 us pd pulse, then in antiphase, from 200 us of
        power-down
      - 3.25 ms
-     - 312, 323, 326 s
+     - 256, 258, 269 s
      - 3 (one a corner)
-     - 16.0 min
+     - 13.0 min
    * - ``wake``
      - ``lockin`` from a supply ramp
      - 1.71 ms
-     - 210, 228, 238 s
+     - 168, 172, 175 s
      - 3
-     - 11.3 min
+     - 8.6 min
    * - ``chain_5mv``
      - ``lockin`` at 5 mV from 200 us of power-down
      - 1.71 ms
-     - 172, 177, 207 s
+     - 145, 151, 163 s
      - 3
-     - 9.3 min
+     - 7.6 min
    * - ``model``
      - block decks, the Python model, then ``lockin_core`` to 0.9 ms
      - 0.9 ms and block runs
-     - 102, 107, 163 s (one reran a block deck after a collapse)
+     - 76, 80, 128 s (one reran a block deck after a collapse)
      - 3
-     - 6.2 min
+     - 4.7 min
    * - ``start``
      - ``lockin`` from pd held high from time zero, released at 205 us
      - 0.405 ms
-     - 28.8, 38.5, 48.0 s
+     - 26.3, 31.5, 40.0 s
      - 9 (three cases a corner)
-     - 5.7 min
+     - 4.8 min
    * - ``lpf_ac``
      - one filter, .ac and .dc
      - none
-     - 1.6, 2.7, 3.7 s
+     - 1.7, 2.2, 3.4 s
      - 33
-     - 1.5 min
+     - 1.2 min
    * - ``logic_flow``
      - the kit's OpenROAD flow on ``settle_ctrl``, then one timing session a corner
      - none
-     - 83 s
-     - 1
-     - 1.4 min
-   * - ``clk_start``
-     - ``lockin_core``, two starts to 0.4 ms
-     - 2 x 0.4 ms
      - 67 s
      - 1
      - 1.1 min
+   * - ``clk_start``
+     - ``lockin_core``, two starts to 0.4 ms
+     - 2 x 0.4 ms
+     - 53 s
+     - 1
+     - 0.9 min
    * - ``noise``
      - a 5 ms held-state transient, then .noise and .ac decks
      - 5 ms (held state)
-     - 7.8, 8.4, 9.1 s
+     - 5.3, 5.5, 8.4 s
      - 3
-     - 0.4 min
+     - 0.3 min
    * - ``stability``
      - a 5 ms held-state transient and three .ac decks
      - 5 ms (held state)
-     - 6.5, 8.2, 8.4 s
+     - 4.9, 5.5, 6.3 s
      - 3
-     - 0.4 min
+     - 0.3 min
    * - ``logic_tb``
      - the controller's RTL in Icarus with its self-checking testbench
      - 2.9 ms of logic
@@ -102,21 +103,21 @@ this run took 93.9. The budget is not met (see the pending list, ``ci_cpu_budget
      - 1
      - under 0.1 min
 
-The spans add up to 91.7 minutes. ``signoff run signoff/core.toml`` (DRC, LVS,
+The spans add up to 76.7 minutes. ``signoff run signoff/core.toml`` (DRC, LVS,
 extraction, ``lpf_ac`` on the drawn cells and the layout fault), the controller's flow
 in ``make ctrl``, pytest and the faults group of ``lockin.toml`` (``stability`` twice
 and ``logic_tb`` once, 20 s) make up most of the rest. Eleven of the 60 offset runs
-went on to 1.02 ms after a withheld early read, and cost 60 to 113 s each.
+went on to 1.02 ms after a withheld early read, and cost 65 to 97 s each.
 
 The earlier clean-clone runs of this work show how much a loaded machine moves these
 figures: one run took 73.0 CPU-minutes while ``chain`` at ff_hot and ss_cold failed
 early, and another 80.4 while ``chain`` and ``chain_5mv`` at ff_hot failed at their
 operating point. With three runs beside it instead of seven, a ``chain`` run took
 253 to 294 s and a ``chain_5mv`` run 132 to 155 s (``signoff sim`` at the same commit).
-A 2-core machine as fast as this one would need about 50 minutes of wall time for this
+A 2-core machine as fast as this one would need about 45 minutes of wall time for this
 run. On a 2-core machine as slow as the slower machine of this kind (112 s for the
-offset run against 42 s here) it would take about 250 CPU-minutes, or about 125 minutes,
-past the 120 minutes in which a CI run must finish.
+offset run against 42 s here) it would take about 210 CPU-minutes, or about 110
+minutes, close to the 120 minutes in which a CI run must finish.
 
 Runs outside CI
 ---------------

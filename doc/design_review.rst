@@ -392,10 +392,10 @@ second channel and on the drawn cells name the work that will cover them.
        are drawn, 150 with the second channel. The offset runs stop at 0.4 ms and read the
        1.02 ms window from a fit of their settling, checked sample by sample against
        full-length runs (at most 0.0041 mV apart), and ``clk_start`` and the model's
-       ``lockin_core`` run are read the same way. The offset runs fell from 86 to 38.5
-       of CI's CPU-minutes, but with the new rows the clean-clone run of 7362db4 took
-       93.9 CPU-minutes on a machine whose budget is about 55, so the budget is not met
-       yet (``ci_cpu_budget`` on the pending list).
+       ``lockin_core`` run are read the same way. The offset runs fell from 86 to 34 of
+       CI's CPU-minutes, but with the new rows the clean-clone run of 09df1b6 took 79.3
+       CPU-minutes on a machine whose budget is about 55, so the budget is not met yet
+       (``ci_cpu_budget`` on the pending list).
      - The clean-clone CI run and its per-bench table in :doc:`cpu_time`.
    * - R33
      - ``lockin_dual`` in power-down would reset four 20 pF filter capacitors to vmid,
