@@ -22,9 +22,9 @@ aclk [clk pd range] [clk_d pd_d range_d] to_logic
 actrl [clk_d pd_d range_d]
 + [bias_range_d fol_d folb_d hrst_d hrstb_d prst_d prstb_d rcen_d rcenb_d ready_d] ctrl_logic
 
-* Buffer inputs with the edges of a small cell's output. The registered outputs are
-* unknown at the operating point, before the logic has seen pd, so each unknown reads
-* as that line's level in reset.
+* Buffer inputs with the edges of a small cell's output. out_undef is each line's level
+* in reset, but it does not act at the operating point, where every line reads low. The
+* lines take their reset levels at the first rising edge of clk, so run clk from time zero.
 .model to_analog_set dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p)
 .model to_analog_clear dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
 adrive_set [bias_range_d fol_d hrst_d prst_d rcenb_d] [bias_range_a fol_a hrst_a prst_a rcenb_a] to_analog_set

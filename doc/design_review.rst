@@ -501,3 +501,9 @@ second channel and on the drawn cells name the work that will cover them.
      - ``make phase-edges`` at tt (commit a1dfb96): rising edge 105.9 ns early to
        1037 ns late, falling edge 107.0 ns early to 967 ns late. With the falling edge
        100 ns early the gain read 37.36 against 40.39.
+   * - R44
+     - Documents gave outputs as vmid +/- 0.1 V, outp and outn held in power-down,
+       reset levels and a DC operating point from time zero.
+     - minor
+     - Tables and start text corrected.
+     - ``chain_5mv``: hold nodes 174 mV from vmid at ss_cold.

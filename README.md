@@ -34,8 +34,8 @@ settle controller `settle_ctrl` (rtl/settle_ctrl.sv).
 | clk, clkb | input | complementary 100 kHz clock, `clk` high while the tone is high |
 | iref | input | 1 uA sunk into a diode to vss |
 | range | input | 1 for the high range (750 Hz), 0 for the low range (40 Hz) |
-| pd | input | 1 powers down every bias but the vmid divider and ties the signal nodes to vmid |
-| outp, outn | output | vmid +/- 0.1 V, each into a 1 pF sampling load |
+| pd | input | 1 powers down every bias but the vmid divider and ties the preamplifier, the hold nodes and the filter outputs to vmid. `outp` and `outn` are not driven |
+| outp, outn | output | within 0.18 V of vmid, each into a 1 pF sampling load (with a 5 mV tone the hold nodes reach 174 mV from vmid at ss_cold, `chain_5mv` in the CI run of 7362db4, extracted core) |
 | ready | output | high once the outputs have settled after a wake |
 
 Hold `pd` high for at least 200 us after power-up, so that vmid and the reset nodes

@@ -26,8 +26,8 @@ The cell is `lockin` (design/lockin.spice), with its pins in this order.
 | clk, clkb | input | CMOS, 100 kHz | complementary clock, `clk` high while the tone is high |
 | iref | input | 1 uA sunk into a diode to vss | reference for every bias current |
 | range | input | CMOS | 1 selects the high range (750 Hz), 0 the low range (40 Hz) |
-| pd | input | CMOS | 1 powers down every bias but the vmid divider (0.2 uA) and holds the signal nodes at vmid |
-| outp, outn | output | vmid +/- 0.1 V | pseudo-differential DC pair, 1 pF sampling load each |
+| pd | input | CMOS | 1 powers down every bias but the vmid divider (0.2 uA) and holds the preamplifier, the hold nodes and the filter outputs at vmid. `outp` and `outn` are not driven |
+| outp, outn | output | within 0.18 V of vmid (the hold nodes reach 174 mV from vmid with a 5 mV tone at ss_cold, `chain_5mv` in the CI run of 7362db4, extracted core) | pseudo-differential DC pair, 1 pF sampling load each |
 | ready | output | CMOS | high once the outputs have settled after a wake |
 
 The output common mode, vmid, is half the supply and comes from an unfiltered divider inside.
@@ -78,15 +78,18 @@ final value from time zero, feed 1 uA (within 10 %) into `iref` from its own sup
 `clk` and `clkb` from time zero, and hold `pd` high from time zero for at least 200 us.
 Release `pd` between two rising edges of `clk`. `range` may be at either level, because
 the controller holds the high range until `ready`. You need no nodeset, initial
-condition or supply ramp. Every node of the bias bank has a DC path while `pd` is high,
-and ngspice finds the operating point with its default settings, at ss_cold through its
-default transient fallback. Run the transient at reltol 5e-4 or tighter, because at 1e-3
-the time step can collapse a few microseconds after the release at ss_cold.
+condition or supply ramp. Every node of the bias bank has a DC path while `pd` is high.
 
-In d_cosim a `pd` that is high at time zero reaches the controller with no event, so the
-controller's outputs are unknown until the first edge of `clk`. design/lockin.spice
-drives each unknown output at its reset level, which holds the chain in power-down from
-time zero.
+At reltol 5e-4 ngspice finds the operating point with its default settings at tt. At
+tighter tolerances, and at ss_cold, it falls back to its transient operating point,
+which need not be a DC solution, so vmid can start below half the supply. Run the
+transient at reltol 5e-4, because at 1e-3 the time step can collapse a few microseconds
+after the release at ss_cold.
+
+At the operating point the controller's outputs read low. In d_cosim a `pd` that is
+high at time zero reaches the controller with no event, so the outputs take their reset
+levels only at the first rising edge of `clk`. This is why `clk` must run from time
+zero.
 
 The `start` bench does exactly this, with `pd` released at 205 us and no tone, and reads
 the chain 0.2 ms after the release. The `chain` and `chain_5mv` benches start the same
