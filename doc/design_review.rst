@@ -503,7 +503,7 @@ second channel and on the drawn cells name the work that will cover them.
        100 ns early the gain read 37.36 against 40.39.
    * - R44
      - Documents gave outputs as vmid +/- 0.1 V, outp and outn held in power-down,
-       reset levels and a DC operating point from time zero.
+       reset levels and a DC operating point at start.
      - minor
      - Tables and start text corrected.
-     - ``chain_5mv``: hold nodes 174 mV from vmid at ss_cold.
+     - ``chain_5mv`` for the range. No CI run covers the rest.
